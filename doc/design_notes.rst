@@ -1,0 +1,170 @@
+=====================
+driflash design notes
+=====================
+
+Each note below records a design failure met while building the first converter, with its cause and
+its fix. Figures come from the schematic at tt (1.8 V, 27 C) unless a note says otherwise, and each
+names the run that made it.
+
+1. Reference technique
+======================
+
+1.1 Strong tails left the reference capacitors with no effect
+--------------------------------------------------------------
+
+The first comparator had split tails of 2 / 0.3 um. With 34 fF on vrp and 26 fF on vrn the trip point
+moved by only 20 mV, and with 130 fF against 10 fF by 145 mV. The tails emptied both source nodes in
+about 100 ps, long before the drains moved, so the race between the two source nodes was over before
+the pair integrated, and the input's gm then integrated for most of the decision.
+
+The tails were made weak (1 / 0.3 um) and the pair wide (8 / 0.3 um), so each input device holds its
+source node as a follower once it conducts. The trip point then moves by about 2 mV/fF. The runs were
+single-comparator scans at tt with 1 mV steps, comparator at trim code 32.
+
+.. list-table:: Trip point against reference capacitors, tails 1 / 0.3 um, pair 8 / 0.3 um
+   :header-rows: 1
+
+   * - vrp plate (fF)
+     - vrn plate (fF)
+     - trip point (mV)
+   * - 9.2
+     - 9.2
+     - -15
+   * - 20
+     - 9.2
+     - 15
+   * - 40
+     - 9.2
+     - 65
+   * - 70
+     - 9.2
+     - 135
+   * - 100
+     - 9.2
+     - 185
+
+Range B (both plates switched in, same sizes on both banks) gave 135 mV at 40 fF, 285 mV at 100 fF and
+395 mV at 160 fF. The curve bends, so the plate sizes of circuits/reference_banks.spice were
+interpolated from these points rather than set by the capacitance ratio.
+
+1.2 The trim bank sets the speed as well as the step
+----------------------------------------------------
+
+The 6-bit bank holds about 25 fF on each regeneration node, and that load sets both the decision time
+and the reference sensitivity. With the bank shrunk to six unit devices a side, the same comparator
+reached 175 mV with a 50 fF plate and decided in 0.75 ns, against 95 mV and 0.89 ns with the full
+bank. The full bank was kept, because its reach is needed.
+
+2. Trim bank
+============
+
+The trim curve was measured on comparator 8 (reference_bank_0) and comparator 15 (comparator_top), each
+loaded by its SR latch and clocked by the converter's clock tree, by the trim bench at tt
+(``signoff sim signoff/driflash.toml trim --corner tt``). Each trip point is bisected to 0.1 mV.
+
+.. list-table:: Trip point (mV) against trim code, range A
+   :header-rows: 1
+
+   * - code
+     - comparator 8
+     - comparator 15
+   * - 0
+     - -116.82
+     - 87.36
+   * - 1
+     - -113.23
+     - 90.04
+   * - 15
+     - -64.31
+     - 128.34
+   * - 16
+     - -60.82
+     - 131.27
+   * - 31
+     - -9.24
+     - 171.33
+   * - 32
+     - -7.77
+     - 173.30
+   * - 47
+     - 44.16
+     - 213.24
+   * - 48
+     - 47.65
+     - 216.58
+   * - 62
+     - 96.77
+     - 253.75
+   * - 63
+     - 100.27
+     - 256.48
+
+The step is 3.4 to 3.6 mV in range A and the reach is +-108 mV on comparator 8. In range B comparator
+15 carries 280 fF on vrp, which dilutes the bank: its curve runs from 284.8 to 392.2 mV, a step of
+1.5 to 2 mV and a reach of 52.1 mV, the smallest of all. That is the trim_range figure, 2 mV above its
+limit at tt, and it is the first row at risk at the slow corner. The step at the 31 to 32 carry is
+only 1.5 mV on comparator 8, because code 32 swaps the largest bit against all the others and the
+off-state capacitance does not scale exactly with width.
+
+3. Simulation traps
+===================
+
+3.1 A node named like a parameter
+---------------------------------
+
+The whole converter first simulated with every transistor dead: the supply node inside the converter
+was a separate node called ``{vdd}``. ngspice turns a node of a long instance line into a parameter
+expression when a ``.param`` of the same name exists, and the corner header defines ``vdd``. The
+benches now feed the converter from a node called ``vpwr``.
+
+3.2 d_cosim cannot start twice
+------------------------------
+
+Icarus refuses to run a second analysis in one process ("This VVP simulation has already run and can
+not be reused"), so a second ``tran`` in one ngspice session leaves the encoder dead. Every pass and
+record of a sample now continues one transient. The run stops where a source changes, the source is
+altered, and the run resumes (driflash/converter.py). The input changes 2.2 ns before its sampling
+edge, during the reset phase, as a step through the 50 ohm source resistors into the input line.
+The Icarus shim prints "time reversal" when ngspice rejects a time point after a digital event. The
+codes of the ramp records are right in spite of it.
+
+3.3 Time step and accuracy
+--------------------------
+
+With a 200 ps largest step, a single comparator's decisions were no longer monotonic in its input near
+the trip point. At 100 ps, 50 ps and 10 ps the trip point was the same to 0.25 mV, so every converter
+run uses a 100 ps largest step.
+
+4. Clock tree power
+===================
+
+The clock tree meets its delay (at most 240 ps at ss_cold) and has no skew in the schematic, but it
+switches about 1.4 pF at tt, 0.91 mW, against the 0.52 mW that the power budget assumed. The budget
+counted only the loads. The converter's power is 3.36 mW in range B and 2.49 mW in range A
+(power bench at tt, encoder as kit-cell transistors), so the row is met with room.
+
+5. CPU time
+===========
+
+The budget assumed 0.7 s of CPU for each 5 ns cycle of the analog converter. ``make cycle-time`` runs
+ten cycles of the whole converter at tt with the encoder through d_cosim and prints the figures below
+(the machine was running four other simulations at the same time).
+
+.. list-table:: CPU time of one converter cycle
+   :header-rows: 1
+
+   * - setting
+     - CPU per cycle
+   * - Sparse, XSPICE truncation tolerance 1 (ngspice's default with d_cosim)
+     - 4.7 s
+   * - Sparse, ``.option xtrtol=7``
+     - 5.0 s (the first figure's run had fewer time points, the second more Newton iterations)
+   * - KLU, ``.option xtrtol=7``
+     - 3.0 s
+   * - loading the kit and the netlist, once a session
+     - 17 s
+
+A cycle still costs 2.5 times the 1.2 s at which the plan cuts windows and pass lengths. Passes were
+cut from 17 to 15 cycles, and the offset figure is bisected on comparator 8 alone in two-cycle
+trials instead of in whole passes. The bisection resolution (0.25 mV) and the windows stay as
+specified. The time of each bench and of the whole sign-off run is recorded in section 6.

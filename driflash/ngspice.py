@@ -1,0 +1,361 @@
+# ==============================================================================
+# ngspice.py  Simulation sessions on the ngspice shared library
+# ==============================================================================
+
+from __future__ import annotations
+
+import ctypes
+import math
+import re
+from numbers import Real
+from pathlib import Path
+from typing import Mapping, Sequence
+
+import numpy as np
+
+LIBRARY       = Path("/usr/local/lib/libngspice.so")
+DEFAULT_SEED  = 1
+LOG_NAME      = "ngspice.log"
+MESSAGE_LINES = 20
+
+ANALYSES = {"ac", "dc", "disto", "noise", "op", "pz", "run", "sens", "sp", "tf", "tran"}
+REFUSED  = {"quit", "exit", "bg_run", "bg_halt", "bg_resume", "bg_ctrl"}
+
+# A line is taken as a failure when it matches any of these. Recovered
+# trouble such as "Warning: singular matrix" followed by a good operating
+# point is left alone, because the analysis itself decides the outcome.
+FAILURE_PATTERNS = re.compile(
+    r"\bError\b|(?i:error:|timestep too small|simulation\(s\) aborted|solution failed"
+    r"|no such command|cannot recover|not parsed|interrupted due to error"
+    r"|is not available or has zero length)"
+)
+
+
+class SimulationError(RuntimeError):
+    """ngspice reported an error, or an analysis did not finish."""
+
+
+class MissingVectorError(SimulationError, LookupError):
+    """The requested vector is not in the plot of the last analysis."""
+
+
+class SessionError(RuntimeError):
+    """A session was opened or used in a way the shared library cannot serve."""
+
+
+# ------------------------------------------------------------------------------
+# Shared library
+# ------------------------------------------------------------------------------
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("name",         ctypes.c_char_p),
+        ("type",         ctypes.c_int),
+        ("flags",        ctypes.c_short),
+        ("real_data",    ctypes.POINTER(ctypes.c_double)),
+        ("complex_data", ctypes.POINTER(ctypes.c_double)),
+        ("length",       ctypes.c_int),
+    ]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_ControlledExit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                                   ctypes.c_int, ctypes.c_void_p)
+
+
+class _Library:
+    """The one libngspice instance a process can hold."""
+
+    def __init__(self, path: Path):
+        try:
+            self.handle = ctypes.CDLL(str(path))
+        except OSError as error:
+            raise SessionError(f"cannot load the ngspice shared library {path}: {error}") from None
+
+        handle = self.handle
+        handle.ngSpice_Init.argtypes = [_SendChar, _SendStat, _ControlledExit,
+                                        ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p]
+        handle.ngSpice_Init.restype = ctypes.c_int
+        handle.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        handle.ngSpice_Command.restype = ctypes.c_int
+        handle.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        handle.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        handle.ngSpice_CurPlot.argtypes = []
+        handle.ngSpice_CurPlot.restype = ctypes.c_char_p
+        handle.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        handle.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+
+        self.lines: list[str] = []
+        self.listener = None
+        self.exit_status: int | None = None
+
+        # The callbacks are kept as attributes because ngspice calls them for
+        # as long as the library is loaded, and ctypes frees unreferenced ones.
+        self._send_char = _SendChar(self._on_char)
+        self._send_stat = _SendStat(self._on_stat)
+        self._controlled_exit = _ControlledExit(self._on_exit)
+        status = handle.ngSpice_Init(self._send_char, self._send_stat, self._controlled_exit,
+                                     None, None, None, None)
+        if status != 0:
+            raise SessionError(f"ngSpice_Init returned {status}")
+
+    def _on_char(self, text: bytes, ident: int, user: int) -> int:
+        line = text.decode("utf-8", errors="replace") if text else ""
+        self.lines.append(line)
+        if self.listener is not None:
+            self.listener(line)
+        return 0
+
+    def _on_stat(self, text: bytes, ident: int, user: int) -> int:
+        return 0
+
+    def _on_exit(self, status: int, unload: bool, on_quit: bool, ident: int, user: int) -> int:
+        self.exit_status = status
+        return 0
+
+    def command(self, text: str) -> tuple[int, list[str]]:
+        self.lines = []
+        status = self.handle.ngSpice_Command(text.encode())
+        return status, self.lines
+
+    def current_plot(self) -> str:
+        name = self.handle.ngSpice_CurPlot()
+        return name.decode() if name else ""
+
+    def vector_names(self, plot: str) -> list[str]:
+        names = self.handle.ngSpice_AllVecs(plot.encode())
+        found = []
+        if names:
+            i = 0
+            while names[i]:
+                found.append(names[i].decode())
+                i += 1
+        return found
+
+    def vector(self, name: str) -> np.ndarray | None:
+        info = self.handle.ngGet_Vec_Info(name.encode())
+        if not info:
+            return None
+        vector = info.contents
+        if vector.length <= 0:
+            return np.empty(0)
+        if vector.real_data:
+            return np.ctypeslib.as_array(vector.real_data, (vector.length,)).copy()
+        pairs = np.ctypeslib.as_array(vector.complex_data, (vector.length, 2))
+        return pairs[:, 0] + 1j * pairs[:, 1]
+
+
+_library: _Library | None = None
+_open_session: "Session | None" = None
+
+
+def _shared_library() -> _Library:
+    global _library
+    if _library is None:
+        _library = _Library(LIBRARY)
+    if _library.exit_status is not None:
+        raise SessionError(f"libngspice stopped with exit status {_library.exit_status} and cannot be "
+                           "restarted in this process; start a new process")
+    return _library
+
+
+# ------------------------------------------------------------------------------
+# Session
+# ------------------------------------------------------------------------------
+
+class Session:
+    """One ngspice circuit kept loaded across many analyses.
+
+    Only one session can be open per process, because libngspice keeps a single
+    simulator instance. Sessions can follow one another once the previous one
+    is closed.
+    """
+
+    def __init__(self, deck: Path, workdir: Path, seed: int = DEFAULT_SEED):
+        global _open_session
+        deck = Path(deck).resolve()
+        workdir = Path(workdir)
+        if _open_session is not None:
+            raise SessionError(f"an ngspice session on {_open_session.deck} is still open; "
+                               "libngspice holds one session per process")
+        if not deck.is_file():
+            raise FileNotFoundError(f"deck {deck} does not exist")
+        # ngspice keeps quotes as part of a file name, so a path that needs
+        # them cannot be sourced at all.
+        if re.search(r"[\s\"']", str(deck)):
+            raise SessionError(f"deck path {deck} contains a space or quote, which ngspice cannot source")
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed <= 0:
+            raise ValueError(f"seed must be a positive integer, got {seed!r}")
+
+        self.deck = deck
+        self.workdir = workdir
+        self.seed = seed
+        self.library = _shared_library()
+        self.plot: str | None = None
+        self.closed = False
+
+        workdir.mkdir(parents=True, exist_ok=True)
+        self.log = open(workdir / LOG_NAME, "a", encoding="utf-8")
+        self.log.write(f"# session on {deck}, seed {seed}\n")
+        self.library.listener = self._record
+        _open_session = self
+
+        try:
+            self.command("set num_threads=1")
+            self.command(f"setseed {seed}")
+            self.command(f"source {deck}")
+        except BaseException:
+            self.close()
+            raise
+
+    def _record(self, line: str) -> None:
+        self.log.write(line + "\n")
+
+    # --------------------------------------------------------------------------
+    # Commands
+    # --------------------------------------------------------------------------
+
+    def command(self, text: str) -> list[str]:
+        """Runs one ngspice command and returns the lines it printed."""
+        if self.closed:
+            raise SessionError("the ngspice session is closed")
+        text = text.strip()
+        if not text or "\n" in text or "\r" in text:
+            raise ValueError(f"expected one ngspice command, got {text!r}")
+        verb = text.split()[0].lower()
+        if verb in REFUSED:
+            raise SessionError(f"'{verb}' would stop or detach the shared library and is not sent")
+        library = _shared_library()
+
+        # reset parses the deck again and so draws every agauss/gauss anew.
+        # Reseeding first makes it draw the mismatch of the first load.
+        if verb == "reset":
+            self.log.write(f"> setseed {self.seed}\n")
+            library.command(f"setseed {self.seed}")
+
+        self.log.write(f"> {text}\n")
+        status, lines = library.command(text)
+        self.log.flush()
+
+        failed = [line for line in lines if FAILURE_PATTERNS.search(line)]
+        if library.exit_status is not None:
+            failed.append(f"libngspice stopped with exit status {library.exit_status}")
+        elif status != 0:
+            failed.append(f"ngSpice_Command returned {status}")
+        if failed:
+            if verb in ANALYSES:
+                self.plot = None
+            raise SimulationError(self._failure(text, lines, failed))
+
+        if verb in ANALYSES:
+            self.plot = library.current_plot()
+        return [_strip_stream(line) for line in lines]
+
+    def _failure(self, text: str, lines: list[str], failed: list[str]) -> str:
+        shown = [line for line in lines if line.startswith("stderr")] + failed
+        shown = list(dict.fromkeys(_strip_stream(line) for line in shown))
+        if len(shown) > MESSAGE_LINES:
+            shown = shown[:MESSAGE_LINES] + [f"... {len(shown) - MESSAGE_LINES} more lines in {self.log.name}"]
+        return f"ngspice failed on '{text}' (deck {self.deck}):\n  " + "\n  ".join(shown)
+
+    def tran(self, step: float, stop: float, max_step: float | None = None) -> None:
+        """Runs a foreground transient and checks that it reached stop."""
+        step = _number(step, "step")
+        stop = _number(stop, "stop")
+        text = f"tran {_format(step)} {_format(stop)}"
+        if max_step is not None:
+            text += f" 0 {_format(_number(max_step, 'max_step'))}"
+
+        # Earlier plots are dropped so that many passes in one session do not
+        # pile up output vectors. Vectors already read are copies.
+        self.command("destroy all")
+        self.command(text)
+
+        time = self.vector("time")
+        if time.size == 0 or time[-1] < stop * (1.0 - 1e-9):
+            reached = time[-1] if time.size else 0.0
+            self.plot = None
+            raise SimulationError(f"ngspice transient stopped at {reached:.6g} s before {stop:.6g} s "
+                                  f"(deck {self.deck})")
+
+    def vector(self, name: str) -> np.ndarray:
+        """A copy of vector name (such as v(out), out, i(v1) or time) of the last analysis."""
+        if self.plot is None:
+            raise MissingVectorError(f"vector '{name}' cannot be read: no analysis has finished "
+                                     "since the deck was loaded or since the last failure")
+        values = self.library.vector(f"{self.plot}.{name}")
+        if values is None:
+            held = ", ".join(sorted(self.library.vector_names(self.plot)))
+            raise MissingVectorError(f"vector '{name}' is not in plot {self.plot}, which holds: {held}")
+        return values
+
+    def alter(self, device: str, parameter: str, value: float | Sequence[float]) -> None:
+        """Sets an instance parameter, such as the dc or pwl of a source, for the next analysis."""
+        if isinstance(value, (str, bytes)):
+            raise ValueError(f"value of {device}[{parameter}] must be a number or numbers, got {value!r}")
+        if isinstance(value, Real) and not isinstance(value, bool):
+            text = _format(_number(value, f"{device}[{parameter}]"))
+        else:
+            items = [_format(_number(item, f"{device}[{parameter}]")) for item in value]
+            if not items:
+                raise ValueError(f"value of {device}[{parameter}] is empty")
+            text = "[ " + " ".join(items) + " ]"
+        self.command(f"alter @{device}[{parameter}] = {text}")
+
+    def alterparam(self, values: Mapping[str, float]) -> None:
+        """Changes .param values and reloads the circuit with the same mismatch draw."""
+        if not values:
+            raise ValueError("no parameters given")
+        for name, value in values.items():
+            if not re.fullmatch(r"[A-Za-z_][\w.]*", name):
+                raise ValueError(f"parameter name {name!r} is not a plain identifier")
+            self.command(f"alterparam {name}={_format(_number(value, name))}")
+        self.command("reset")
+
+    # --------------------------------------------------------------------------
+    # Closing
+    # --------------------------------------------------------------------------
+
+    def close(self) -> None:
+        global _open_session
+        if self.closed:
+            return
+        try:
+            if self.library.exit_status is None:
+                for text in ("destroy all", "remcirc"):
+                    self.log.write(f"> {text}\n")
+                    self.library.command(text)
+        finally:
+            self.closed = True
+            self.plot = None
+            self.library.listener = None
+            self.log.close()
+            if _open_session is self:
+                _open_session = None
+
+    def __enter__(self) -> "Session":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()
+
+
+def _strip_stream(line: str) -> str:
+    for prefix in ("stdout ", "stderr "):
+        if line.startswith(prefix):
+            return line[len(prefix):]
+    return line.strip()
+
+
+def _number(value: float, name: str) -> float:
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, Real):
+        raise ValueError(f"{name} is not a number: {value!r}")
+    number = float(value)
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _format(value: float) -> str:
+    return f"{value:.12g}"

@@ -1,0 +1,9 @@
+* Parallel voltage sources
+* ==============================================================================
+* ngspice_source_loop.cir  Parallel voltage sources, a singular matrix
+* ==============================================================================
+
+v1  a  0  1
+v2  a  0  2
+r1  a  0  1k
+.end
