@@ -147,24 +147,67 @@ counted only the loads. The converter's power is 3.36 mW in range B and 2.49 mW 
 ===========
 
 The budget assumed 0.7 s of CPU for each 5 ns cycle of the analog converter. ``make cycle-time`` runs
-ten cycles of the whole converter at tt with the encoder through d_cosim and prints the figures below
-(the machine was running four other simulations at the same time).
+ten cycles of the whole converter at tt with the encoder through d_cosim and prints the CPU time of
+the transient. The table below gives that figure for the solver settings tried, each from a run of the
+same deck with ``rusage all`` while the machine ran other simulations.
 
-.. list-table:: CPU time of one converter cycle
+.. list-table:: CPU time of one converter cycle at tt
    :header-rows: 1
 
    * - setting
      - CPU per cycle
-   * - Sparse, XSPICE truncation tolerance 1 (ngspice's default with d_cosim)
-     - 4.7 s
+   * - Sparse, ngspice's default truncation tolerance with XSPICE devices (trtol 1)
+     - 4.4 to 4.7 s
    * - Sparse, ``.option xtrtol=7``
-     - 5.0 s (the first figure's run had fewer time points, the second more Newton iterations)
-   * - KLU, ``.option xtrtol=7``
+     - 5.0 s
+   * - KLU, ``.option xtrtol=7`` (``make cycle-time``)
      - 3.0 s
    * - loading the kit and the netlist, once a session
      - 17 s
 
-A cycle still costs 2.5 times the 1.2 s at which the plan cuts windows and pass lengths. Passes were
-cut from 17 to 15 cycles, and the offset figure is bisected on comparator 8 alone in two-cycle
-trials instead of in whole passes. The bisection resolution (0.25 mV) and the windows stay as
-specified. The time of each bench and of the whole sign-off run is recorded in section 6.
+The time goes mostly to evaluating about 900 BSIM4 devices at about four Newton iterations a time
+point. A cycle still costs 2.5 times the 1.2 s at which the plan cuts windows and pass lengths.
+Passes were cut from 17 to 15 cycles, and the offset figure is bisected on comparator 8 alone in
+two-cycle trials instead of whole passes. The bisection resolution (0.25 mV) and the windows stay as
+specified.
+
+The CPU time of each bench run at tt, from the first whole ``signoff run signoff/driflash.toml``, is
+given below with the cycles that it simulated.
+
+.. list-table:: CPU time of the benches at tt
+   :header-rows: 1
+
+   * - bench
+     - cycles
+     - CPU
+   * - ramp (trim search of both ranges, then two records of 147 cycles)
+     - 505
+     - 22 min
+   * - linearity (trim search, bisection of both ranges, offset)
+     - 469
+     - 21 min
+   * - trim (18 codes, both comparators, both ranges)
+     - not a converter run
+     - 4.4 min
+
+At the other corners the trim search runs in a process of its own at 27 C and 1.8 V, so the converter
+runs shorten (364 cycles for linearity at ff_hot) and a second session is added.
+
+6. Corners of the first run
+===========================
+
+The first whole ``signoff run signoff/driflash.toml`` put the converter, trimmed at 27 C and 1.8 V,
+through the two other CI corners. Two design failures showed, and both are open in signoff/pending.
+
+The trip points scale with the corner far more than the plan's +-5 %. Bisected in range A, comparator
+15 trips at 208.5 mV at ff_hot and at 127.4 mV at ss_cold, against 175 mV, a scale of +19 % and -27 %
+(linearity bench). The weak tails that make the reference capacitors work also make the trip points a
+matter of timing between the tail current and the pair, and that ratio moves with process and
+temperature. At ff_hot code 15 is never reached by the ramp, and the ramp and the alternating samples
+near the range ends read the wrong codes.
+
+At ss_cold the decisions are also late. The alternating samples read codes 0 and 15 where 1 and 14
+were driven, and in range B some output bits were undefined when read 1.5 cycles after their edge.
+
+The trim reach of comparator 15 in range B falls to 43.3 mV at ss_cold (trim bench), because its
+280 fF reference plate dilutes the bank. Range B DNL at ss_cold is 0.94 LSB.

@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 from driflash import dnl, ramp
-from driflash.converter import ROOT, Converter, Corner, corner_from_environment, trim_condition
+from driflash.converter import ROOT, Converter, Corner, corner_from_environment, cosim_messages, trim_condition
 from driflash.search import COMPARATORS, DEFAULT_TRIM, MID_COMPARATOR, bisect_trip_points, nominal_trip_points, trim_search
 
 LSB_MV          = {"a": 25.0, "b": 50.0}
@@ -76,7 +76,7 @@ def ramp_bench(corner: Corner) -> None:
             converter.set_range(range_name == "b")
             codes = converter.record(ramp.record_levels_mv(LSB_MV[range_name]), words[range_name])
             errors = ramp.record_errors(codes)
-            print(f"codes_{range_name}: {' '.join(str(code) for code in codes)}", flush=True)
+            print(f"codes_{range_name}: {' '.join('x' if code is ramp.UNKNOWN else str(code) for code in codes)}", flush=True)
             report(f"errors_{range_name}", errors.total)
         print(f"cycles: {converter.cycles_run}", flush=True)
 
@@ -152,7 +152,7 @@ def kickback_bench(corner: Corner) -> None:
 def trims_command(arguments: argparse.Namespace) -> None:
     corner = Corner("trim", "", 1.8, 27.0, arguments.seed, Path(arguments.header), Path(arguments.netlist),
                     Path(arguments.workdir))
-    with Converter(corner) as converter:
+    with cosim_messages(corner.workdir), Converter(corner) as converter:
         words = search_trims(converter, arguments.ranges)
     Path(arguments.out).write_text(json.dumps(words))
 
@@ -177,7 +177,8 @@ def main() -> None:
         trims_command(arguments)
         return
     corner = corner_from_environment()
-    {"ramp": ramp_bench, "linearity": linearity_bench, "kickback": kickback_bench}[arguments.bench](corner)
+    with cosim_messages(corner.workdir):
+        {"ramp": ramp_bench, "linearity": linearity_bench, "kickback": kickback_bench}[arguments.bench](corner)
     print(f"cpu_s: {time.process_time() - start:.1f}", flush=True)
 
 

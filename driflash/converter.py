@@ -4,8 +4,10 @@
 
 from __future__ import annotations
 
+import contextlib
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
@@ -13,6 +15,7 @@ from typing import Sequence
 import numpy as np
 
 from driflash.ngspice import Session, SimulationError
+from driflash.ramp import UNKNOWN
 from driflash.search import COMPARATORS, per_comparator_mv, trim_words
 
 ROOT            = Path(__file__).resolve().parent.parent
@@ -147,6 +150,66 @@ def write_deck(corner: Corner, encoder: str = "cosim") -> Path:
 
 
 # ------------------------------------------------------------------------------
+# Co-simulation messages
+# ------------------------------------------------------------------------------
+
+REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!")
+
+
+@contextlib.contextmanager
+def cosim_messages(workdir: Path):
+    """Collects what the Icarus shim writes to stderr, and judges its time reversals.
+
+    The shim cannot take Icarus back in time, so when ngspice rejects a time
+    point after a digital event it prints a time reversal and holds Icarus
+    until ngspice catches up. An event then acts at most one rejected step
+    early. Reversals up to one largest step are counted and reported; a
+    longer one, or any other line, fails the run.
+    """
+    path = workdir / "cosim_stderr.log"
+    sys.stderr.flush()
+    saved = os.dup(2)
+    with open(path, "wb") as sink:
+        os.dup2(sink.fileno(), 2)
+    sys.stderr = os.fdopen(os.dup(saved), "w", buffering=1)
+
+    def restore() -> None:
+        sys.stderr.flush()
+        os.dup2(saved, 2)
+        os.close(saved)
+        sys.stderr = sys.__stderr__
+
+    try:
+        yield
+    except BaseException:
+        restore()
+        with contextlib.suppress(SimulationError):
+            judge_cosim_messages(path)
+        raise
+    restore()
+    judge_cosim_messages(path)
+
+
+def judge_cosim_messages(path: Path) -> None:
+    backs, others = [], []
+    for line in path.read_text(errors="replace").splitlines():
+        match = REVERSAL.fullmatch(line.strip())
+        if match:
+            backs.append(float(match.group(1)) - float(match.group(2)))
+        elif line.strip():
+            others.append(line.strip())
+    if backs:
+        print(f"note: the Icarus shim held Icarus {len(backs)} times after ngspice stepped back, "
+              f"by at most {max(backs) * 1e12:.1f} ps", flush=True)
+    if others:
+        print("\n".join(others), file=sys.stderr, flush=True)
+        raise SimulationError(f"the co-simulation wrote {len(others)} unexpected lines; see {path}")
+    if backs and max(backs) > MAX_STEP:
+        raise SimulationError(f"ngspice stepped back {max(backs) * 1e12:.1f} ps past an Icarus event, "
+                              f"more than one {MAX_STEP * 1e12:.0f} ps step; see {path}")
+
+
+# ------------------------------------------------------------------------------
 # Session
 # ------------------------------------------------------------------------------
 
@@ -241,12 +304,24 @@ class Converter:
             raise SimulationError(f"{node} is at {volts:.3f} V at {time * 1e9:.3f} ns, neither 0 nor 1")
         return bool(volts > self.vdd / 2)
 
+    def bit_at(self, node: str, time: float) -> bool | None:
+        """The logic level of node, or None between 20 % and 80 % of the supply."""
+        times = self.session.vector("time")
+        volts = np.interp(time, times, self.session.vector(f"v({node})"))
+        if abs(volts - self.vdd / 2) < 0.3 * self.vdd:
+            return None
+        return bool(volts > self.vdd / 2)
+
     def thermometer(self, cycle: int) -> list[bool]:
         return [self.level_at(f"xadc.t{k}", edge(cycle) + READ_AFTER_EDGE) for k in range(1, COMPARATORS + 1)]
 
-    def code(self, cycle: int) -> int:
+    def code(self, cycle: int):
+        """code[3:0] 1.5 cycles after the sampling edge, or UNKNOWN if a bit is undefined."""
         time = edge(cycle) + CODE_LATENCY + CODE_SETTLE
-        return sum(self.level_at(f"code{bit}", time) << bit for bit in range(4))
+        bits = [self.bit_at(f"code{bit}", time) for bit in range(4)]
+        if None in bits:
+            return UNKNOWN
+        return sum(bit << position for position, bit in enumerate(bits))
 
     def run(self, levels_mv: Sequence[float], trims: Sequence[int]) -> list[bool]:
         """One pass: cycle k holds comparator k's level; returns every comparator's own t[k]."""

@@ -22,6 +22,16 @@ class CodeRecordError(ValueError):
     """A code record has the wrong length or holds a value that is not a code."""
 
 
+class _Unknown:
+    """A sample whose output bits were neither 0 nor 1 when read."""
+
+    def __repr__(self) -> str:
+        return "UNKNOWN"
+
+
+UNKNOWN = _Unknown()
+
+
 @dataclass(frozen=True)
 class RampErrors:
     far_samples:   tuple[int, ...]
@@ -116,11 +126,13 @@ def _codes(codes: Sequence[int], length: int, name: str) -> list[int]:
         raise CodeRecordError(f"{name} record holds {len(items)} samples, expected {length}")
 
     for i, code in enumerate(items):
+        if code is UNKNOWN:
+            continue
         if isinstance(code, (bool, np.bool_)) or not isinstance(code, Integral):
             raise CodeRecordError(f"{name} sample {i} is not an integer code: {code!r}")
         if not 0 <= code < CODES:
             raise CodeRecordError(f"{name} sample {i} is {code}, outside 0..{CODES - 1}")
-    return [int(code) for code in items]
+    return [code if code is UNKNOWN else int(code) for code in items]
 
 
 def ramp_errors(codes: Sequence[int]) -> RampErrors:
@@ -128,9 +140,11 @@ def ramp_errors(codes: Sequence[int]) -> RampErrors:
     record = _codes(codes, RAMP_SAMPLES, "ramp")
     expected = ramp_expected_codes()
     return RampErrors(
-        far_samples=tuple(i for i, (code, ideal) in enumerate(zip(record, expected)) if abs(code - ideal) > 1),
+        far_samples=tuple(i for i, (code, ideal) in enumerate(zip(record, expected))
+                          if code is UNKNOWN or abs(code - ideal) > 1),
         missing_codes=tuple(code for code in range(CODES) if code not in record),
-        falling_steps=tuple(i for i in range(1, RAMP_SAMPLES) if record[i] < record[i - 1]),
+        falling_steps=tuple(i for i in range(1, RAMP_SAMPLES) if UNKNOWN not in (record[i], record[i - 1])
+                            and record[i] < record[i - 1]),
     )
 
 

@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 
 from driflash.ramp import (
+    RAMP_SAMPLES,
+    UNKNOWN,
     CodeRecordError,
     fast_errors,
     fast_expected_codes,
@@ -159,3 +161,16 @@ def test_non_code_fails_clearly(value, message):
 def test_string_record_fails_clearly():
     with pytest.raises(CodeRecordError, match=r"is a string"):
         record_errors("0" * 144)
+
+
+def test_unknown_samples_count_as_miscoded():
+    codes = perfect_record()
+    codes[40] = UNKNOWN
+    codes[RAMP_SAMPLES + 3] = UNKNOWN
+
+    errors = record_errors(codes)
+
+    assert errors.ramp.far_samples == (40,)
+    assert errors.ramp.falling_steps == ()
+    assert errors.fast.wrong_samples == (3,)
+    assert errors.total == 2

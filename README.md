@@ -20,18 +20,26 @@ a synthesized encoder turns the thermometer code into a registered 4-bit code. T
 ## 1. Results
 
 The table below gives the figures of the first converter at the typical corner (tt, 1.8 V, 27 C).
-Every figure is from the schematic with wire-load estimates, run by `signoff sim signoff/driflash.toml
-BENCH --corner tt`. The other corners, the mismatch samples and the rows that have no bench yet are
-listed in signoff/pending.
+Every figure is from the schematic with wire-load estimates, from the first whole run of `signoff run
+signoff/driflash.toml`, whose tt runs match those of `signoff sim signoff/driflash.toml BENCH --corner
+tt`. The rows not met at the other corners and the rows that have no bench yet are listed in
+signoff/pending.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
 | ramp_typical_a | 0 samples miscoded (128 ramp and 16 alternating samples) | 0 | schematic, ramp bench |
-| ramp_typical_b | see signoff/pending | 0 | schematic, ramp bench |
+| ramp_typical_b | 0 samples miscoded (128 ramp and 16 alternating samples) | 0 | schematic, ramp bench |
+| dnl_a | 0.12 LSB | at most 0.5 LSB | schematic, linearity bench |
+| dnl_b | 0.035 LSB | at most 0.5 LSB | schematic, linearity bench |
 | trim_range | 52.1 mV | at least 50 mV | schematic, trim bench |
 | trim_step | 3.65 mV | at most 6 mV | schematic, trim bench |
 | noise | 0.98 mV rms, estimate from .noise at 85 C | at most 1.5 mV rms | schematic, noise bench |
 | power | 3.36 mW (range B, the worse) | at most 5 mW | schematic, power bench |
+
+The mismatch samples at tt gave a residual trip-point error of at most 1.9 mV and a range-A DNL of at
+most 0.12 LSB in the samples that finished in the first run. At ss_cold and ff_hot the trip points
+scale by -27 % and +19 %, and the ramp, range-B DNL at ss_cold and the trim reach at ss_cold miss their
+limits (doc/design_notes.rst, section 6).
 
 ## 2. Setting up and running
 
