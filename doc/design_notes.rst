@@ -125,8 +125,12 @@ not be reused"), so a second ``tran`` in one ngspice session leaves the encoder 
 record of a sample now continues one transient. The run stops where a source changes, the source is
 altered, and the run resumes (driflash/converter.py). The input changes 2.2 ns before its sampling
 edge, during the reset phase, as a step through the 50 ohm source resistors into the input line.
-The Icarus shim prints "time reversal" when ngspice rejects a time point after a digital event. The
-codes of the ramp records are right in spite of it.
+The Icarus shim prints "Error: time reversal" when ngspice rejects a time point after Icarus has
+already advanced past it. The shim cannot take Icarus back, so it holds Icarus until ngspice catches
+up, and a digital event then acts at most one rejected step early. The benches collect what the shim
+writes, count the reversals and print their number and the largest as a note. A reversal longer than
+one largest step (100 ps), or any other line from the shim, fails the run. The first whole run saw
+reversals of at most 17.9 ps, and the codes of the ramp records at tt are right.
 
 3.3 Time step and accuracy
 --------------------------
@@ -161,18 +165,18 @@ same deck with ``rusage all`` while the machine ran other simulations.
    * - Sparse, ``.option xtrtol=7``
      - 5.0 s
    * - KLU, ``.option xtrtol=7`` (``make cycle-time``)
-     - 3.0 s
+     - 3.0 s, and 1.9 s with the machine otherwise idle
    * - loading the kit and the netlist, once a session
      - 17 s
 
 The time goes mostly to evaluating about 900 BSIM4 devices at about four Newton iterations a time
-point. A cycle still costs 2.5 times the 1.2 s at which the plan cuts windows and pass lengths.
+point. A cycle still costs 1.6 to 2.5 times the 1.2 s at which the plan cuts windows and pass lengths.
 Passes were cut from 17 to 15 cycles, and the offset figure is bisected on comparator 8 alone in
 two-cycle trials instead of whole passes. The bisection resolution (0.25 mV) and the windows stay as
 specified.
 
-The CPU time of each bench run at tt, from the first whole ``signoff run signoff/driflash.toml``, is
-given below with the cycles that it simulated.
+The CPU time of each bench run at tt, from the whole ``signoff run signoff/driflash.toml`` of
+``.ci/run``, is given below with the cycles that it simulated.
 
 .. list-table:: CPU time of the benches at tt
    :header-rows: 1
@@ -182,13 +186,22 @@ given below with the cycles that it simulated.
      - CPU
    * - ramp (trim search of both ranges, then two records of 147 cycles)
      - 505
-     - 22 min
+     - 21 min
    * - linearity (trim search, bisection of both ranges, offset)
      - 469
-     - 21 min
+     - 20 min
+   * - kickback (trim search of range A, four bisections of comparator 15)
+     - 170
+     - 9 min
    * - trim (18 codes, both comparators, both ranges)
      - not a converter run
      - 4.4 min
+   * - noise and power
+     - power 24 cycles with the encoder as kit cells
+     - under 5 min each
+
+The whole run on 8 cores took 49 minutes for its specification check, against the 30 minutes aimed
+at. It is listed as ci_time in signoff/pending.
 
 At the other corners the trim search runs in a process of its own at 27 C and 1.8 V, so the converter
 runs shorten (364 cycles for linearity at ff_hot) and a second session is added.

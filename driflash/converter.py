@@ -22,7 +22,6 @@ ROOT            = Path(__file__).resolve().parent.parent
 PERIOD          = 5e-9
 FIRST_EDGE      = 5e-9
 EDGE            = 50e-12
-INPUT_EDGE      = 100e-12
 INPUT_LEAD      = 2.2e-9
 COMMON_MODE     = 0.9
 SOURCE_OHMS     = 50
@@ -31,7 +30,6 @@ CODE_LATENCY    = 1.5 * PERIOD
 CODE_SETTLE     = 2.0e-9
 TRIM_TEMP       = 27.0
 TRIM_VDD        = 1.8
-PASS_CYCLES     = COMPARATORS
 MAX_STEP        = 100e-12
 RUN_END         = 50e-6
 

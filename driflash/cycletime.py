@@ -7,7 +7,6 @@ from __future__ import annotations
 import argparse
 import re
 import subprocess
-from pathlib import Path
 
 from driflash.converter import MAX_STEP, PERIOD, FIRST_EDGE, ROOT, Corner, write_deck
 

@@ -137,7 +137,7 @@ def main() -> None:
     for range_name in ("a", "b"):
         bench.session.alter("vrange", "dc", bench.vdd if range_name == "b" else 0.0)
         curve = {}
-        previous = None
+        previous, last = None, 0
         for code in MEASURED:
             bench.set_code(code)
             if previous is None:

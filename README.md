@@ -34,12 +34,14 @@ signoff/pending.
 | trim_range | 52.1 mV | at least 50 mV | schematic, trim bench |
 | trim_step | 3.65 mV | at most 6 mV | schematic, trim bench |
 | noise | 0.98 mV rms, estimate from .noise at 85 C | at most 1.5 mV rms | schematic, noise bench |
+| kickback | 0.10 LSB (100 against 10 ohm source, and after +FS against -FS) | at most 0.1 LSB | schematic, kickback bench |
 | power | 3.36 mW (range B, the worse) | at most 5 mW | schematic, power bench |
 
-The mismatch samples at tt gave a residual trip-point error of at most 1.9 mV and a range-A DNL of at
-most 0.12 LSB in the samples that finished in the first run. At ss_cold and ff_hot the trip points
-scale by -27 % and +19 %, and the ramp, range-B DNL at ss_cold and the trim reach at ss_cold miss their
-limits (doc/design_notes.rst, section 6).
+The eight mismatch samples at tt gave a residual trip-point error of at most 1.9 mV, a range-A DNL of
+at most 0.12 LSB and a range-B DNL of at most 0.155 LSB, all schematic. At ss_cold and ff_hot the trip
+points scale by -27 % and +19 %, and the ramp, range-B DNL and trim reach at ss_cold and the kickback
+at ff_hot miss their limits (doc/design_notes.rst, section 6). The whole run ends SIGNOFF OPEN, so the
+converter is not signed off.
 
 ## 2. Setting up and running
 
