@@ -60,7 +60,9 @@ bank. The full bank was kept, because its reach is needed.
 
 The trim curve was measured on comparator 8 (reference_bank_0) and comparator 15 (comparator_top), each
 loaded by its SR latch and clocked by the converter's clock tree, by the trim bench at tt
-(``signoff sim signoff/driflash.toml trim --corner tt``). Each trip point is bisected to 0.1 mV.
+(``signoff sim signoff/driflash.toml trim --corner tt``). Each trip point is bisected to 0.1 mV. To
+keep the bench short, 18 codes are measured: both ends and each carry of the upper three bits, where
+the largest steps lie. Steps at the carries of bits 1 and 2 are not measured.
 
 .. list-table:: Trip point (mV) against trim code, range A
    :header-rows: 1
@@ -132,7 +134,16 @@ writes, count the reversals and print their number and the largest as a note. A 
 one largest step (100 ps), or any other line from the shim, fails the run. The first whole run saw
 reversals of at most 17.9 ps, and the codes of the ramp records at tt are right.
 
-3.3 Time step and accuracy
+3.3 An undefined output stopped the ramp
+----------------------------------------
+
+At ss_cold one code bit of the range-B record sat at mid-supply when it was read 1.5 cycles after its
+sampling edge, and the ramp bench stopped with an error instead of giving a figure. An undefined
+output is a wrong code, so the bench now records it as unknown and counts it as a miscoded sample
+(tests/test_ramp.py). Reading a comparator's own t[k] still fails on an undefined level, because a
+search cannot go on from it.
+
+3.4 Time step and accuracy
 --------------------------
 
 With a 200 ps largest step, a single comparator's decisions were no longer monotonic in its input near

@@ -20,8 +20,8 @@ a synthesized encoder turns the thermometer code into a registered 4-bit code. T
 ## 1. Results
 
 The table below gives the figures of the first converter at the typical corner (tt, 1.8 V, 27 C).
-Every figure is from the schematic with wire-load estimates, from the first whole run of `signoff run
-signoff/driflash.toml`, whose tt runs match those of `signoff sim signoff/driflash.toml BENCH --corner
+Every figure is from the schematic with wire-load estimates, from the whole run of `signoff run
+signoff/driflash.toml` that `.ci/run` made on a clean clone, whose tt runs match those of `signoff sim signoff/driflash.toml BENCH --corner
 tt`. The rows not met at the other corners and the rows that have no bench yet are listed in
 signoff/pending.
 
