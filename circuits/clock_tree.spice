@@ -2,26 +2,27 @@
 * clock_tree.spice  Balanced clock tree for comparators and encoder
 * ==============================================================================
 
-.subckt clock_tree clk ck01 ck02 ck03 ck04 ck05 ck06 ck07 ck08 ck09 ck10 ck11 ck12 ck13 ck14 ck15 ckb vdd vss
+.subckt clock_tree clk ck01 ck02 ck03 ck04 ck05 ck06 ck07 ck08 ck09 ck10 ck11 ck12 ck13 ck14 ck15 cke vdd vss
 
 * ------------------------------------------------------------------------------
 * Input and root
 * ------------------------------------------------------------------------------
 
-* Four inversions reach every ckNN and three reach ckb, so ckb rises one stage
-* before ck falls. t is stable by then, because the latch holds it through reset.
-xin_n       clk_b     clk       vss vss sky130_fd_pr__nfet_01v8 w=3.5   l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58  $ clk pin sees about 18 fF behind 50 ohm
-xin_p       clk_b     clk       vdd vdd sky130_fd_pr__pfet_01v8 w=11    l=0.15 ad=3.19   as=3.19   pd=22.58 ps=22.58 $ 3x n to match the ck fall delay to the rise
+* Four inversions reach every ckNN and two reach cke, so cke rises two stages
+* before ck. The encoder then captures t while the SR latches still hold the
+* previous decisions, and the next decision cannot reach t before the capture.
+xin_n       clk_b     clk       vss vss sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ drives root and cke, clk pin sees about 25 fF behind 50 ohm
+xin_p       clk_b     clk       vdd vdd sky130_fd_pr__pfet_01v8 w=15.5  l=0.15 ad=4.495  as=4.495  pd=31.58 ps=31.58 $ 3x n to match the ck fall delay to the rise
 
-xroot_n     ck_root   clk_b     vss vss sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ drives three branches and ckb, fanout about 3
-xroot_p     ck_root   clk_b     vdd vdd sky130_fd_pr__pfet_01v8 w=22    l=0.15 ad=6.38   as=6.38   pd=44.58 ps=44.58 $ its rise leads the sampling edge of ck
+xroot_n     ck_root   clk_b     vss vss sky130_fd_pr__nfet_01v8 w=6.5   l=0.15 ad=1.885  as=1.885  pd=13.58 ps=13.58 $ drives three branches, fanout about 3
+xroot_p     ck_root   clk_b     vdd vdd sky130_fd_pr__pfet_01v8 w=18    l=0.15 ad=5.22   as=5.22   pd=36.58 ps=36.58 $ its rise leads the sampling edge of ck
 
 * ------------------------------------------------------------------------------
 * Encoder clock
 * ------------------------------------------------------------------------------
 
-xckb_n      ckb       ck_root   vss vss sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ 68 fF of clock pins and wire
-xckb_p      ckb       ck_root   vdd vdd sky130_fd_pr__pfet_01v8 w=13    l=0.15 ad=3.77   as=3.77   pd=26.58 ps=26.58 $ ckb rise captures t, 65 ps edge at ss
+xcke_n      cke       clk_b     vss vss sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ 19 flip-flop clock pins (36 fF) and 30 fF of wire
+xcke_p      cke       clk_b     vdd vdd sky130_fd_pr__pfet_01v8 w=13    l=0.15 ad=3.77   as=3.77   pd=26.58 ps=26.58 $ cke rise in 90 ps at ss, delay equal to the root's
 
 * ------------------------------------------------------------------------------
 * Branches

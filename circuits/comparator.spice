@@ -2,66 +2,96 @@
 * comparator.spice  StrongARM comparator with trim banks
 * ==============================================================================
 
-.subckt comparator vinp vinn ck outp outn vrp vrn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+.subckt comparator vinp vinn ck outp outn vrp vrn trim0 trim1 trim2 trim3 trim4 trim5 rng vtail vdd vss
 
 * input pair
-* A wide pair holds each source node as a follower once it conducts, so the
-* side whose reference capacitor empties first keeps its lead. The area also
-* keeps the pair's Vth mismatch near 2.5 mV sigma.
-xmip   dip   vinp  vrp   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.3  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xmin   din   vinn  vrn   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.3  ad=2.32  as=2.32  pd=16.58 ps=16.58
+* lvt devices keep the pair in moderate inversion, so the trip point no
+* longer scales like kT/q.
+xmip   dip    vinp   vrp    vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.3   ad=2.320 as=2.320 pd=16.58 ps=16.58
+xmin   din    vinn   vrn    vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.3   ad=2.320 as=2.320 pd=16.58 ps=16.58
 
 * split tails
-* The tails are weak on purpose. A strong tail empties both source nodes long
-* before the drains move, and the reference capacitors then set almost nothing
-* (about 0.2 mV/fF). At this width the trip point moves about 2 mV/fF.
-xmtp   vrp   ck    vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmtn   vrn   ck    vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Each tail is a current source at the tail level in series with a switch
+* on ck. The level line then carries no gate charge, and the tail current
+* does not depend on VDD through a gate driver. At 0.25 mV overdrive in
+* range B at ss_cold, 16 um decides in 2.06 ns where 11 um took over 2.4 ns.
+xmtp   vrp    vtail  tsp    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.3   ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmtn   vrn    vtail  tsn    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.3   ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmsp   tsp    ck     vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.160 as=1.160 pd=8.58 ps=8.58  $ 4x the tail's speed, little degeneration
+xmsn   tsn    ck     vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.160 as=1.160 pd=8.58 ps=8.58
+xcdec  vtail  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF local level decoupling
 
 * cross-coupled latch
-xmlp   outp  outn  dip   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmln   outn  outp  din   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmpp   outp  outn  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmpn   outn  outp  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmlp   outp   outn   dip    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xmln   outn   outp   din    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xmpp   outp   outn   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xmpn   outn   outp   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * resets, conducting while ck is low
-* The source-node resets charge the reference capacitors back to VDD within
-* 2 ns at ss_cold in range B, which removes any memory of the last sample.
-xrop   outp  ck    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xron   outn  ck    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xrdp   dip   ck    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xrdn   din   ck    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xrsp   vrp   ck    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xrsn   vrn   ck    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* The source-node resets charge the reference capacitors back to VDD in every
+* reset phase, which removes any memory of the last sample.
+xrop   outp   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xron   outn   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdp   dip    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdn   din    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsp   vrp    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.580 as=0.580 pd=4.58 ps=4.58
+xrsn   vrn    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.580 as=0.580 pd=4.58 ps=4.58
 
-* trim word inverters
-xinv0  trimb0 trim0 vdd vss  trim_inverter
-xinv1  trimb1 trim1 vdd vss  trim_inverter
-xinv2  trimb2 trim2 vdd vss  trim_inverter
-xinv3  trimb3 trim3 vdd vss  trim_inverter
-xinv4  trimb4 trim4 vdd vss  trim_inverter
-xinv5  trimb5 trim5 vdd vss  trim_inverter
+* trim line drivers
+* A bit's driver grows with its bank. The regeneration node kicks the trim
+* line through the gate capacitor, and a weak driver lets the line follow,
+* which made bit 5 worth less than bits 0 to 4 and the 31 to 32 step negative.
+xdp0p  trimb0 trim0  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp0n  trimb0 trim0  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn0p  trimd0 trimb0 vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn0n  trimd0 trimb0 vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp1p  trimb1 trim1  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp1n  trimb1 trim1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn1p  trimd1 trimb1 vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn1n  trimd1 trimb1 vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp2p  trimb2 trim2  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdp2n  trimb2 trim2  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdn2p  trimd2 trimb2 vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdn2n  trimd2 trimb2 vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdp3p  trimb3 trim3  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdp3n  trimb3 trim3  vss    vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdn3p  trimd3 trimb3 vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdn3n  trimd3 trimb3 vss    vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdp4p  trimb4 trim4  vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xdp4n  trimb4 trim4  vss    vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xdn4p  trimd4 trimb4 vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xdn4n  trimd4 trimb4 vss    vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30 ps=7.30
+xdp5p  trimb5 trim5  vdd    vdd  sky130_fd_pr__pfet_01v8 w=6.72  l=0.15  ad=1.949 as=1.949 pd=14.02 ps=14.02
+xdp5n  trimb5 trim5  vss    vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.15  ad=1.949 as=1.949 pd=14.02 ps=14.02
+xdn5p  trimd5 trimb5 vdd    vdd  sky130_fd_pr__pfet_01v8 w=6.72  l=0.15  ad=1.949 as=1.949 pd=14.02 ps=14.02
+xdn5n  trimd5 trimb5 vss    vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.15  ad=1.949 as=1.949 pd=14.02 ps=14.02
 
 * trim banks
-* Bit b is a gate capacitor of 2^b unit widths on each regeneration node. The
-* vinp-side device has its channel formed when the bit is 1, the vinn-side
-* device when it is 0, so the total load is constant for every code.
-xcp0   trimb0 dip trimb0 vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xcp1   trimb1 dip trimb1 vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
-xcp2   trimb2 dip trimb2 vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94
-xcp3   trimb3 dip trimb3 vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15 ad=0.974 as=0.974 pd=7.30  ps=7.30
-xcp4   trimb4 dip trimb4 vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xcp5   trimb5 dip trimb5 vss  sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xcn0   trim0  din trim0  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xcn1   trim1  din trim1  vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
-xcn2   trim2  din trim2  vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94
-xcn3   trim3  din trim3  vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15 ad=0.974 as=0.974 pd=7.30  ps=7.30
-xcn4   trim4  din trim4  vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xcn5   trim5  din trim5  vss  sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
+* Bit b is a gate capacitor of 2^b fingers of 0.42 um on each regeneration
+* node. The vinp-side device has its channel formed when the bit is 1, the
+* vinn-side device when it is 0, so the total load is constant for every code.
+xcp0   trimb0 dip    trimb0 vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcp1   trimb1 dip    trimb1 vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xcp2   trimb2 dip    trimb2 vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15  nf=4 ad=0.365 as=0.365 pd=4.26 ps=4.26
+xcp3   trimb3 dip    trimb3 vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15  nf=8 ad=0.609 as=0.609 pd=7.10 ps=7.10
+xcp4   trimb4 dip    trimb4 vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.15  nf=16 ad=1.096 as=1.096 pd=12.78 ps=12.78
+xcp5   trimb5 dip    trimb5 vss  sky130_fd_pr__nfet_01v8 w=13.44 l=0.15  nf=32 ad=2.071 as=2.071 pd=24.14 ps=24.14
+xcn0   trimd0 din    trimd0 vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcn1   trimd1 din    trimd1 vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xcn2   trimd2 din    trimd2 vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.15  nf=4 ad=0.365 as=0.365 pd=4.26 ps=4.26
+xcn3   trimd3 din    trimd3 vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.15  nf=8 ad=0.609 as=0.609 pd=7.10 ps=7.10
+xcn4   trimd4 din    trimd4 vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.15  nf=16 ad=1.096 as=1.096 pd=12.78 ps=12.78
+xcn5   trimd5 din    trimd5 vss  sky130_fd_pr__nfet_01v8 w=13.44 l=0.15  nf=32 ad=2.071 as=2.071 pd=24.14 ps=24.14
 
 .ends comparator
 
-.subckt trim_inverter out in vdd vss
-xmp    out   in    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmn    out   in    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-.ends trim_inverter
+.subckt comparator_tail_dummy ck vtail vdd vss
+* Load of one comparator on the level line, for benches that leave the
+* comparator itself out. Drains sit at vdd, as the source nodes do at the
+* rising edge of ck.
+xmtp   vdd    vtail  tsp    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.3   ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmtn   vdd    vtail  tsn    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.3   ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmsp   tsp    ck     vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.160 as=1.160 pd=8.58 ps=8.58
+xmsn   tsn    ck     vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.160 as=1.160 pd=8.58 ps=8.58
+xcdec  vtail  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.ends comparator_tail_dummy

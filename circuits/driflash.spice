@@ -5,6 +5,7 @@
 .include comparator_top.spice
 .include sr_latch.spice
 .include clock_tree.spice
+.include tail_bias.spice
 
 .subckt driflash vinp vinn clk rng rst_n
 + trim01_0 trim01_1 trim01_2 trim01_3 trim01_4 trim01_5
@@ -25,39 +26,42 @@
 + code0 code1 code2 code3 vdd vss
 
 * clock tree
-xclock clk ck01 ck02 ck03 ck04 ck05 ck06 ck07 ck08 ck09 ck10 ck11 ck12 ck13 ck14 ck15 ckb vdd vss clock_tree
+xclock clk ck01 ck02 ck03 ck04 ck05 ck06 ck07 ck08 ck09 ck10 ck11 ck12 ck13 ck14 ck15 cke vdd vss clock_tree
+
+* tail level
+xbias  rng vtail vdd vss tail_bias
 
 * comparators
 * Comparator k takes bank |k - 8|, with its plates swapped below comparator 8.
-xcmp01 vinp vinn ck01 outp01 outn01 vrp01 vrn01 trim01_0 trim01_1 trim01_2 trim01_3 trim01_4 trim01_5 vdd vss comparator
+xcmp01 vinp vinn ck01 outp01 outn01 vrp01 vrn01 trim01_0 trim01_1 trim01_2 trim01_3 trim01_4 trim01_5 rng vtail vdd vss comparator
 xref01 vrn01 vrp01 rng vdd vss reference_bank_7
-xcmp02 vinp vinn ck02 outp02 outn02 vrp02 vrn02 trim02_0 trim02_1 trim02_2 trim02_3 trim02_4 trim02_5 vdd vss comparator
+xcmp02 vinp vinn ck02 outp02 outn02 vrp02 vrn02 trim02_0 trim02_1 trim02_2 trim02_3 trim02_4 trim02_5 rng vtail vdd vss comparator
 xref02 vrn02 vrp02 rng vdd vss reference_bank_6
-xcmp03 vinp vinn ck03 outp03 outn03 vrp03 vrn03 trim03_0 trim03_1 trim03_2 trim03_3 trim03_4 trim03_5 vdd vss comparator
+xcmp03 vinp vinn ck03 outp03 outn03 vrp03 vrn03 trim03_0 trim03_1 trim03_2 trim03_3 trim03_4 trim03_5 rng vtail vdd vss comparator
 xref03 vrn03 vrp03 rng vdd vss reference_bank_5
-xcmp04 vinp vinn ck04 outp04 outn04 vrp04 vrn04 trim04_0 trim04_1 trim04_2 trim04_3 trim04_4 trim04_5 vdd vss comparator
+xcmp04 vinp vinn ck04 outp04 outn04 vrp04 vrn04 trim04_0 trim04_1 trim04_2 trim04_3 trim04_4 trim04_5 rng vtail vdd vss comparator
 xref04 vrn04 vrp04 rng vdd vss reference_bank_4
-xcmp05 vinp vinn ck05 outp05 outn05 vrp05 vrn05 trim05_0 trim05_1 trim05_2 trim05_3 trim05_4 trim05_5 vdd vss comparator
+xcmp05 vinp vinn ck05 outp05 outn05 vrp05 vrn05 trim05_0 trim05_1 trim05_2 trim05_3 trim05_4 trim05_5 rng vtail vdd vss comparator
 xref05 vrn05 vrp05 rng vdd vss reference_bank_3
-xcmp06 vinp vinn ck06 outp06 outn06 vrp06 vrn06 trim06_0 trim06_1 trim06_2 trim06_3 trim06_4 trim06_5 vdd vss comparator
+xcmp06 vinp vinn ck06 outp06 outn06 vrp06 vrn06 trim06_0 trim06_1 trim06_2 trim06_3 trim06_4 trim06_5 rng vtail vdd vss comparator
 xref06 vrn06 vrp06 rng vdd vss reference_bank_2
-xcmp07 vinp vinn ck07 outp07 outn07 vrp07 vrn07 trim07_0 trim07_1 trim07_2 trim07_3 trim07_4 trim07_5 vdd vss comparator
+xcmp07 vinp vinn ck07 outp07 outn07 vrp07 vrn07 trim07_0 trim07_1 trim07_2 trim07_3 trim07_4 trim07_5 rng vtail vdd vss comparator
 xref07 vrn07 vrp07 rng vdd vss reference_bank_1
-xcmp08 vinp vinn ck08 outp08 outn08 vrp08 vrn08 trim08_0 trim08_1 trim08_2 trim08_3 trim08_4 trim08_5 vdd vss comparator
+xcmp08 vinp vinn ck08 outp08 outn08 vrp08 vrn08 trim08_0 trim08_1 trim08_2 trim08_3 trim08_4 trim08_5 rng vtail vdd vss comparator
 xref08 vrp08 vrn08 rng vdd vss reference_bank_0
-xcmp09 vinp vinn ck09 outp09 outn09 vrp09 vrn09 trim09_0 trim09_1 trim09_2 trim09_3 trim09_4 trim09_5 vdd vss comparator
+xcmp09 vinp vinn ck09 outp09 outn09 vrp09 vrn09 trim09_0 trim09_1 trim09_2 trim09_3 trim09_4 trim09_5 rng vtail vdd vss comparator
 xref09 vrp09 vrn09 rng vdd vss reference_bank_1
-xcmp10 vinp vinn ck10 outp10 outn10 vrp10 vrn10 trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 vdd vss comparator
+xcmp10 vinp vinn ck10 outp10 outn10 vrp10 vrn10 trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 rng vtail vdd vss comparator
 xref10 vrp10 vrn10 rng vdd vss reference_bank_2
-xcmp11 vinp vinn ck11 outp11 outn11 vrp11 vrn11 trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim11_5 vdd vss comparator
+xcmp11 vinp vinn ck11 outp11 outn11 vrp11 vrn11 trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim11_5 rng vtail vdd vss comparator
 xref11 vrp11 vrn11 rng vdd vss reference_bank_3
-xcmp12 vinp vinn ck12 outp12 outn12 vrp12 vrn12 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim12_5 vdd vss comparator
+xcmp12 vinp vinn ck12 outp12 outn12 vrp12 vrn12 trim12_0 trim12_1 trim12_2 trim12_3 trim12_4 trim12_5 rng vtail vdd vss comparator
 xref12 vrp12 vrn12 rng vdd vss reference_bank_4
-xcmp13 vinp vinn ck13 outp13 outn13 vrp13 vrn13 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim13_5 vdd vss comparator
+xcmp13 vinp vinn ck13 outp13 outn13 vrp13 vrn13 trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim13_5 rng vtail vdd vss comparator
 xref13 vrp13 vrn13 rng vdd vss reference_bank_5
-xcmp14 vinp vinn ck14 outp14 outn14 vrp14 vrn14 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim14_5 vdd vss comparator
+xcmp14 vinp vinn ck14 outp14 outn14 vrp14 vrn14 trim14_0 trim14_1 trim14_2 trim14_3 trim14_4 trim14_5 rng vtail vdd vss comparator
 xref14 vrp14 vrn14 rng vdd vss reference_bank_6
-xcmp15 vinp vinn ck15 outp15 outn15 rng trim15_0 trim15_1 trim15_2 trim15_3 trim15_4 trim15_5 vdd vss comparator_top
+xcmp15 vinp vinn ck15 outp15 outn15 rng trim15_0 trim15_1 trim15_2 trim15_3 trim15_4 trim15_5 vtail vdd vss comparator_top
 
 * SR latches
 xsr01  outp01 outn01 t1 tb1 vdd vss sr_latch
@@ -77,14 +81,14 @@ xsr14  outp14 outn14 t14 tb14 vdd vss sr_latch
 xsr15  outp15 outn15 t15 tb15 vdd vss sr_latch
 
 * encoder
-xenc ckb rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 code0 code1 code2 code3 vdd vss encoder
+xenc cke rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 code0 code1 code2 code3 vdd vss encoder
 
 * wire loads
 * Input line along the 15 pairs, one clock branch each, and one thermometer
 * line each to the encoder.
 cwinp  vinp  vss  60f
 cwinn  vinn  vss  60f
-cwckb  ckb   vss  30f
+cwcke  cke   vss  30f
 cwck01 ck01 vss 10f
 cwck02 ck02 vss 10f
 cwck03 ck03 vss 10f

@@ -235,3 +235,455 @@ were driven, and in range B some output bits were undefined when read 1.5 cycles
 
 The trim reach of comparator 15 in range B falls to 43.3 mV at ss_cold (trim bench), because its
 280 fF reference plate dilutes the bank. Range B DNL at ss_cold is 0.94 LSB.
+
+7. Reference scale over temperature
+===================================
+
+The notes below come from single-comparator scans of comparator 15 alone (comparator with its
+reference plates, its SR latch, a clock through two inverters and the input through 50 ohm per
+side), each trip point bisected to 0.25 mV at trim code 32 over tt, ss and ff at -40, 27 and 85 C
+and 1.71, 1.8 and 1.89 V, with an ideal tail level. Each figure is from the schematic. The scans
+were run outside CI. ``make scale`` repeats them with the trim search and the transistor tail_bias.
+
+7.1 A tail gate charged through an nfet made the trip point fall with supply
+-----------------------------------------------------------------------------
+
+The first lvt comparator switched its tail gates between vss and the level through an nfet whose gate
+was ck. That switch turns on only when ck rises above the level plus its threshold, so the tail
+current ramped up later at low supply. The trip point then fell by 8 % for every 90 mV of supply, and
+a level rising with supply made it worse. The tails now keep their gates on the level and each has
+a switch on ck below it (4 / 0.15 um). At a fixed level the trip point then rises by about 4 % per
+90 mV of supply, which a level rising with supply cancels. The level line also carries no gate
+charge at the clock edges.
+
+7.2 The first lvt comparator was not resolved at a 100 ps largest step
+----------------------------------------------------------------------
+
+With its tail gates switched through an nfet, the first lvt comparator's decisions were not monotonic
+in its input at a 100 ps largest step. They flipped at random over about 10 mV around the trip point,
+and at 50, 30 and 10 ps the trip point was 182.4, 182.9 and 183.4 mV. With the tails of 7.1 the same
+scan at 100 ps is monotonic and its trip point lies within 0.25 mV of the 20 ps result, so the
+converter benches keep a 100 ps largest step. The scans use 20 ps.
+
+7.3 A weak trim driver made bit 5 worth less than bits 0 to 4
+-------------------------------------------------------------
+
+With minimum inverters on the trim lines, the step from code 31 to 32 was -2.7 mV in range A
+while the other steps were about +4 mV. The regeneration node kicks each trim line through its gate
+capacitor, and a minimum inverter lets the line of a large bit follow. Gate fingers of equal width
+(nf = 2^b) alone did not help. Each bit now has its own two-inverter driver scaled with its bank
+(0.42 um up to 6.72 um), and both sides of the bank are driven, so the 31 to 32 step is +3.9 mV.
+
+7.4 Range B's trip point rose with temperature
+-----------------------------------------------
+
+At a level of 0.80 V comparator 15 moved by -7 % at -40 C and +5 % at 85 C in range B, while range A
+held within 2.5 %. A larger trip point scales worse with temperature (range A with its trip moved to
+350 mV behaved the same), so range B needs a stronger temperature cancellation. A lower level moves
+the tail current further from its zero-temperature-coefficient point: 0.74 V gave -2.6 / +1.1 % at tt.
+Below 0.72 V the decisions at ss_cold became too slow, so range B runs at 0.74 V.
+
+7.5 11 um tails were too slow at ss_cold
+----------------------------------------
+
+With 11 / 0.3 um tails comparator 15 needed more than 2.4 ns in range B at ss, -40 C and 1.71 V for an
+input 0.25 mV past its trip point (decision and SR latch set). Doubling the latch devices did not
+help. 16 / 0.3 um tails decide in 2.06 ns. Range A then lost some margin (-3.5 % at ss), which the
+temperature slope of the level restores.
+
+7.6 Ideal level
+---------------
+
+With the level at 0.80 V (range A) and 0.74 V (range B) at 27 C and 1.8 V, rising 0.07 V per volt
+of supply and 0.09 mV/K, comparator 15 stayed within the limits below at trim code 32 (ideal level,
+schematic, single-comparator scan).
+
+.. list-table:: Worst scale error of comparator 15 over the nine supply and temperature points
+   :header-rows: 1
+
+   * - process
+     - range A
+     - range B
+   * - tt
+     - 0.0 / +1.7 %
+     - -0.7 / +0.4 %
+   * - ss
+     - -1.0 / +2.1 %
+     - -1.8 / +1.1 %
+   * - ff
+     - -1.2 / +2.0 %
+     - -1.0 / +0.2 %
+
+That leaves 1.4 % of margin in range A against +-3.5 % and 2.7 % in range B against +-4.5 %. At
+0.09 mV/K of level slope rather than 0.05 mV/K the temperature error of range A fell from -2.6 / +2.9
+to -1.2 / +2.0 % at ff. The trip point moves by about -0.4 % per millivolt of the level.
+
+7.8 Scale with the transistor tail level
+----------------------------------------
+
+The same scan was repeated with the transistor tail_bias in place of the ideal level, the line at its
+operating point and comparator 15 at trim code 32 (schematic, outside CI). The scale held within the
+limits below, with 1.6 % of margin in range A and 2.5 % in range B.
+
+.. list-table:: Worst scale error of comparator 15 with tail_bias, schematic
+   :header-rows: 1
+
+   * - process
+     - range A
+     - range B
+   * - tt
+     - 0.0 / +1.9 %
+     - -0.7 / +0.6 %
+   * - ss
+     - -1.2 / +1.6 %
+     - -2.0 / +1.3 %
+   * - ff
+     - -0.5 / +1.7 %
+     - -1.0 / +0.4 %
+
+``make scale`` runs the same points on the single-comparator bench with the trim search at 27 C and
+1.8 V and the clocked tail load. Its run on the final comparator never printed: the machine's
+out-of-memory killer stopped two of its three workers, each grown to 8.3 GB over thousands of cycles
+in one session (section 13). Its figures are therefore not recorded, and scale stays open in
+signoff/pending.
+
+7.7 Trim steps of the comparators near mid-scale
+------------------------------------------------
+
+The trim bench measures all 64 codes of comparators 8 and 15 in both ranges, on the two comparators
+alone with the clock tree, their SR latches, tail_bias and the tail dummies
+(``signoff sim signoff/driflash.toml trim --corner CORNER``, schematic). With a 2 x 2 um vrn plate in
+every bank, comparator 8 (bank 0, two 2 x 2 um plates) stepped by 4.7 to 7.3 mV in range B at ss_cold
+and by up to 6.7 mV in range A at ff_hot, while comparator 15 stepped by 1.8 to 2.4 mV. A comparator
+with small source-node capacitance trims faster. Every bank now holds the same plate area per range
+as bank 7, split unequally, which brought comparator 8's largest step to 6.0 mV at ss_cold and
+5.4 mV at ff_hot. Adding a 2 x 2 um MIM capacitor on each regeneration node instead cut every step
+by 23 %, which left comparator 15 with 46.5 mV of reach in range B at ss_cold, and reversed the
+31 to 32 step, so it was dropped. Range B at ss_cold now has no margin on trim_step.
+
+.. list-table:: Trim bench, equal-area banks, schematic
+   :header-rows: 1
+
+   * - corner
+     - range_mv (smallest reach)
+     - step_mv (largest step)
+     - decision_ns (comparator 15, range B, 0.25 mV)
+   * - ss_cold
+     - 61.41
+     - 6.00
+     - 2.33
+   * - ff_hot
+     - 114.8
+     - 5.75
+     - 0.97
+
+The decision time at ss_cold misses the 2.2 ns budget by 0.13 ns with the real clock tree and
+tail_bias, against 2.06 ns on the scan bench of 7.5, whose clock came through two inverters.
+
+8. Tail level
+=============
+
+tail_bias makes the level from a current-mode bandgap core on sky130_fd_pr__pnp_05v5 (8:1 emitter
+area, curvature corrected through a third PNP), scales it onto a resistor string that also takes
+a share of VDD, and buffers it with a two-stage amplifier and a native follower onto a line with
+about 100 pF of MIM decoupling. rng selects a tap of the string. The figures below are from the
+schematic: the stability bench (``signoff sim signoff/driflash.toml stability --corner tt``) and
+operating points at 27 points with reltol 1e-6, run outside CI.
+
+.. list-table:: Tail level at tt
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - level at 27 C, 1.8 V (range A, range B)
+     - 0.7997 V, 0.7398 V
+   * - supply slope (range A, range B)
+     - 0.071 V/V, 0.066 V/V
+   * - temperature slope (range A, range B)
+     - +0.090 mV/K, +0.084 mV/K
+   * - departure from that slope, -40 to 85 C
+     - 0.42 mV
+   * - noise, 10 Hz to 100 MHz (estimate from .noise)
+     - 0.31 mV rms
+   * - buffer and core loop phase margin
+     - 72.6 deg, 102 deg
+   * - line time constant
+     - 243 ns
+   * - supply current with 15 comparators' tails
+     - 50 uA
+
+The design failures met on the way were these.
+
+8.1 Buffer offset
+-----------------
+
+A five-transistor amplifier driving the follower had 10 mV of offset that moved by 3.7 mV over
+temperature, because its two drains sat at different voltages. Two stages whose first-stage loads
+and second-stage device share one current density hold the offset near 0.1 mV.
+
+8.2 Headroom at ss, -40 C and 1.71 V
+------------------------------------
+
+Standard pfets pushed the amplifier outputs low enough to drive the input pairs into triode, and an
+lvt follower lost its headroom to body effect. The amplifiers use lvt pfets, and the follower is a
+native nfet_03v3_nvt, whose models allow L only from 0.5 to 0.908 um.
+
+8.3 A false state of the core
+-----------------------------
+
+At ss and ff, -40 C, the operating point found the core balanced at va = vb of about 0.5 V, with the
+curvature branch carrying the current. A native amplifier pair and a start-up detector on vref,
+which holds the follower and the line low until vref passes about 0.6 V, remove it. A fast-charge
+device on vref was dropped, because at ss, -40 C, 1.89 V with low resistors it held vref below the
+detector's threshold.
+
+8.4 Noise and settling
+----------------------
+
+The first cut had 0.63 mV rms on the level, mostly from the core amplifier's pair at a noise gain
+near 9. A 20 pF filter on vref and twice the core amplifier's current bring it to 0.31 mV rms. The
+filter sets the settling after power-up, 11 to 19 us in the startup bench, which the datasheet gives
+as the wait after power-up.
+
+8.5 Default tolerances blur the level
+-------------------------------------
+
+With ngspice's default reltol (1e-3) the level lands anywhere within about 0.5 mV of its solution,
+the size of the whole temperature budget, so the stability bench and the characterisation use
+reltol 1e-6. The converter benches keep the default and see that spread on the line.
+
+8.6 Level retuned for the comparator
+------------------------------------
+
+The level was first built flat in temperature, at 0.80 and 0.77 V and 0.089 V/V. The comparator of
+section 7 needs 0.80 and 0.74 V, 0.071 V/V and +0.09 mV/K, so xr1a and xr1b were lengthened from
+338.1 to 367.6 um, xrs from 1112 to 1530 um, xrla from 11.37 to 25.8 um and xrlb from 104.2 to
+107.95 um. The tail_drift row now takes the departure from the intended +0.09 mV/K.
+
+9. Encoder capture
+==================
+
+The encoder registers t[15:1] on cke, which the clock tree takes two inversions from clk, so it rises
+two stages before ck at the comparators, and registers code[3:0] on the next cke edge. Moving the
+encoder's clock off the root loaded the input inverter and unloaded the root, so both were resized to
+keep clk to ck within 1.5 ps of the earlier tree. The d_cosim view found its clock by the name ckb,
+so a renamed clock would have passed through the data bridge, where a slow edge can read as X; its
+generator now fails when cke or rst_n is missing.
+
+A short run of the whole converter (all trim words 32, ideal placeholder level, the earlier comparator
+with its tail gates switched from the level, encoder as kit cells) gave these figures.
+
+.. list-table:: Clock and capture timing, schematic
+   :header-rows: 1
+
+   * - interval
+     - ss_cold
+     - ff_hot
+     - budget
+   * - clk to ck
+     - 197 to 202 ps
+     - 149 to 152 ps
+     - 250 ps
+   * - skew between comparators
+     - 0.1 ps
+     - 0.03 ps
+     - 5 ps
+   * - cke lead on ck
+     - 102 to 106 ps
+     - 75 to 77 ps
+     -
+   * - setup of the thermometer register
+     - 2.17 ns
+     - 3.40 ns
+     - 2.0 ns
+   * - hold, cke to the next change of t
+     - 1.45 ns
+     - 596 ps
+     - 150 ps
+   * - cke to code[3:0]
+     - 313 to 333 ps
+     - 174 to 180 ps
+     - 0.6 ns
+
+That comparator let four decisions at ss_cold in range B finish after ck fell, one of them 10 LSB past
+its trip point, which is why the tails were strengthened (section 7.5).
+
+10. Kickback onto the input line
+================================
+
+The kickback row compares comparator 15's trip point behind 100 and 10 ohm and after a full-scale
+previous sample of either sign. On comparator 15 alone (input line 150 fF a side, ideal level, range
+A, trim code 32) the source impedance moved its trip point by 0.43 mV and the previous sample by
+0.1 mV. With the 14 other comparators on the same line (60 fF of wire a side) the source impedance
+moved it by 9.5 mV (162.8 mV behind 50 ohm a side, 172.3 mV behind 5 ohm), about 0.38 LSB. The other
+comparators, all far from their own trip points, turn on their input devices within the same
+100 ps as comparator 15's race, and their coherent kick through the gate capacitances moves the line
+while comparator 15 integrates. The faster lvt tails of section 7 make that kick larger than the
+first converter's 0.10 LSB.
+
+Two attempts were recorded, both single-comparator scans at tt with the 14 others on the line:
+
+.. list-table:: Kickback attempts, schematic
+   :header-rows: 1
+
+   * - attempt
+     - shift between 50 and 5 ohm a side
+   * - as built (pair 8 / 0.3 um)
+     - 9.5 mV
+   * - cross-coupled lvt dummies (8 / 0.3 um, gate on one input, source and drain on the other
+       side's source node) to neutralize the gate-source kick
+     - 12.5 mV, worse, so the kick is not the source-node edge alone
+   * - pair 4 / 0.3 um (half the gate capacitance, not adopted because it changes every
+       trip point and scale figure)
+     - 3.7 mV at a 118 mV trip point
+
+The row stays open in signoff/pending with the figure of the kickback bench.
+
+11. Layout of comparator_top
+============================
+
+layout/comparator_top.tcl builds comparator_top in Magic from the kit's device generators
+(``make layout``, about 3 s). The cell is 189.7 x 35.4 um. Row A holds the p-side trim bank, the
+pair, tails, switches and latch in a common-centroid arrangement about one vertical axis with lvt
+dummies whose terminals all sit on vss, and the mirrored n-side bank. Row B holds the trim drivers
+and the rng inverter. The reference plates hang beside the ends of the core, and the 1 pF vtail
+capacitor sits at the left. The PNG below is drawn by ``make layout-png``.
+
+.. image:: comparator_top_layout.png
+
+``signoff run signoff/comparator_top.toml --only drc,lvs,pex,faults`` passes: no DRC error in the
+kit's KLayout deck and Magic's full rules, an LVS match, and the planted missing via fails LVS. The
+extracted wiring is 583 fF in all.
+
+.. list-table:: Extracted wiring capacitance of the matched nets
+   :header-rows: 1
+
+   * - nets
+     - first floorplan (fF)
+     - final floorplan (fF)
+   * - vrp / vrn
+     - 31.0 / 30.8
+     - 16.0 / 14.4
+   * - dip / din
+     - 36.7 / 38.9
+     - 35.5 / 35.4
+   * - outp / outn
+     - 27.0 / 27.1
+     - 24.9 / 24.7
+
+The first floorplan routed every net through two long channels, which put 31 fF on each source node,
+about as much as the range-A reference plate. Buses inside the device row for vrp, vrn, tsp and tsn
+and plates beside the core halved that. The source nodes still carry 14 to 16 fF, because the
+common-centroid pair and tails spread each source node over 44 um, and about 1.35 fF of their
+difference is the larger plate's own edge capacitance. The regeneration nodes stay near 35 fF, of
+which 20 fF is the trim bank's gate net.
+
+The design failures of the drawing were these: a floating-point spacing loop that never ended (a
+1 nm tolerance), cells saved into the edit cell so that later devices landed inside them (saving
+through pushstack and popstack), stale .mag files read in place of new ones (cells are saved only
+under build/layout/), 2,600 via.5a errors from 0.26 um vias on 0.23 um metal1 (every via sits on a
+0.26 um pad), taps too close to gates after mirroring, a trim bank wider than the 15 um latch-up
+spacing (taps added), and a swapped track whose span was recorded for one net only, which shorted
+dip, din and trimd0 in LVS.
+
+12. Simulation settings and step size
+=====================================
+
+Every libngspice session now issues the settings of signoff's own decks (num_threads=1,
+ng_nomodcheck, norefvalue, numdgt=10, ngbehavior=hsa) before it reads its deck, and its log shows
+them. The single-comparator bench (comparators 8 and 15 with the clock tree, their SR latches,
+tail_bias and 13 comparator_tail_dummy instances for the tails left out) was used to choose the
+largest time step. Comparator 15 in range A was bisected to 0.1 mV at trim codes 2 to 6 and 12 to
+16, at tt.
+
+.. list-table:: Trip point of comparator 15 against the largest step, schematic
+   :header-rows: 1
+
+   * - largest step
+     - codes 2 to 6 (mV)
+     - codes 12 to 16 (mV)
+     - CPU of the run
+   * - 100 ps
+     - 48.17, 52.83, 57.92, 61.51, 65.48
+     - 91.01, 96.54, 99.39, 104.79, 109.08
+     - 165 s
+   * - 100 ps, reltol 1e-4
+     - 51.29, 55.58, 59.98, 64.14, 68.36
+     - 93.70, 97.73, 102.01, 105.98, 110.26
+     - 332 s
+   * - 50 ps
+     - 50.92, 55.20, 59.54, 63.83, 68.04
+     - 93.45, 97.67, 101.76, 105.98, 110.14
+     - 190 s
+   * - 35 ps
+     - 51.36, 55.64, 59.92, 64.20, 68.48
+     - 93.83, 97.98, 102.14, 106.29, 110.45
+     - 226 s
+   * - 25 ps
+     - 52.17, 56.51, 60.79, 65.08, 69.29
+     - 94.51, 98.67, 102.83, 106.98, 111.14
+     - 296 s
+
+At 100 ps the steps scattered between 2.9 and 5.5 mV where the finer runs give 4.2 to 4.3 mV, which
+made the first trim bench fail on a decision that looked non-monotonic. The single-comparator benches
+(trim, trip and ``make scale``) therefore run at 50 ps, whose steps agree with 25 ps to 0.1 mV and
+whose trip points sit 1.2 mV lower. The whole-converter benches keep 100 ps to hold their CPU time,
+so their trip points carry that scatter, about 1 mV.
+
+Device bypass moved comparator 15's trip point by 108 mV and kept the level line from settling, so it
+is not used. A truncation tolerance of 10 moved the trip point by 4.3 mV.
+
+The level line of tail_bias overshoots by 1.4 to 2 mV from its operating point under the clocked load
+and takes 200 to 300 cycles to settle, while the trip point of comparator 15 moves about 0.9 mV per
+millivolt of the line. Every bench therefore runs cycles until the line moves less than 0.03 mV in
+each of three 20-cycle spans before it measures, and a converter session starts from the node
+voltages of tail_bias settled on the single-comparator bench. The converter still settles about
+1.4 mV higher than the single-comparator bench, because its 15 comparators load the line differently
+from the dummies.
+
+13. The whole run and its memory
+================================
+
+``.ci/run`` was started on a clean clone of the change before its last three fixes. It ran
+comparator_top's configuration to the end and the ramp and linearity benches at ss_cold and ff_hot,
+and was then stopped, because the machine's out-of-memory killer had ended six converter sessions of
+1.58 GB each at tt. Signoff runs many corners and samples at once, each bench ran its two ranges as
+two sessions in parallel, and two workers of ``make scale`` held 8.3 GB each on the same machine. The
+benches now run the two ranges of a sample one after the other, in two sessions of one netlist, so a
+bench holds one session at a time. The same run found two mismatch samples whose level line was
+still falling by 0.03 to 0.06 mV every 20 cycles after 800 cycles of settling, the decay of the 20 pF
+filter of tail_bias from a start taken on the single-comparator bench, whose mismatch draw differs.
+Such a slow, dying drift is now carried on with a note instead of stopping the bench, and the bench
+prints the line's drift over its run.
+
+The figures below come from that run (schematic, encoder through d_cosim, converter at a 100 ps
+largest step).
+
+.. list-table:: Converter benches at ss_cold and ff_hot, schematic
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ff_hot
+   * - errors_a, errors_b (ramp)
+     - 4, 0
+     - 0, 0
+   * - dnl_a_lsb, dnl_b_lsb (linearity)
+     - 0.398, 0.219
+     - 0.188, 0.309
+   * - residual_a_mv, offset_mv (linearity, not judged at these corners)
+     - 7.52, -2.88
+     - 6.15, 1.88
+   * - CPU of the ramp bench, both ranges
+     - 948 s
+     - 979 s
+   * - CPU of the linearity bench, both ranges
+     - 1040 s
+     - 1090 s
+
+The four range-A ramp errors at ss_cold are codes that fall by one between neighbouring samples near
+codes 4, 5, 6 and 13. The ramp samples lie 1.6 mV from the thresholds in range A, while the level line
+rose from 790.8 to 792.5 mV during the record, which moves comparator trip points by about 1.4 mV, and
+the 100 ps step scatters them by about 1 mV (section 12). The line starts from the single-comparator
+bench's settled state, where it sits about 1.5 mV lower than under the 15 comparators of the whole
+converter. ramp_a stays open in signoff/pending.

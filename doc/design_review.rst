@@ -90,3 +90,123 @@ the fix and the test or run that covers it. Findings 7 to 10 come from the secon
      - Two inverters in series buffer each comparator output before the NAND pair. The kickback
        bench compares trip points after +FS and -FS previous samples.
      - The kickback row.
+
+2. Findings on the first converter and the changed plan
+=======================================================
+
+The first converter's netlists, benches and notes were read, comparator 15 was scanned alone over
+supply, temperature and process, and the changed plan was reviewed again twice: once for the
+converter and once for the tail level from a bandgap-type reference. The table below holds those
+findings. A finding whose part is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ss_cold in range B a decision 1 mV past the trip point of comparator 15 needed 2.6 ns,
+       so the resets erased it when ck fell and every candidate near the trip point read below.
+     - high
+     - A decision at 0.25 mV overdrive plus the SR latch's set must complete within 2.2 ns of
+       the 2.5 ns high phase. The tails are 16 um lvt devices at the tail level, in series with
+       switches on ck.
+     - decision_ns of the trim bench at every corner, the linearity and ramp rows at ss_cold.
+   * - R12
+     - With a +-5 % scale, T_15 trimmed 3.25 mV low and moved 2.5 mV by the preceding -FS sample
+       lands below the mid-code-14 sample at ss_cold, which then reads 15.
+     - high
+     - The scale of comparator 15 holds within +-3.5 % (range A) and +-4.5 % (range B) of its
+       27 C, 1.8 V value with the trim held.
+     - ``make scale``, the ramp rows at every corner.
+   * - R13
+     - The fault meant to move the model's SNDR swapped a bank instance in the converter's top
+       level, which the model's own comparator runs never read.
+     - medium
+     - The fault exchanges reference_bank_4's range-A plates in circuits/reference_banks.spice.
+     - The fault entry aimed at sndr, built with the model (listed in signoff/pending).
+   * - R14
+     - 28 passes of 15 cycles at 3 s a cycle is 21 CPU minutes for one mismatch sample in one
+       session, and the faults run after the specification check.
+     - medium
+     - Three budgets: the whole .ci/run under 240 CPU minutes, no single run over 15, the
+       faults under 10 together. The two ranges of a sample run in sessions of their own.
+     - The CPU per bench in doc/design_notes.rst and the time of the whole CI run.
+   * - R15
+     - With both encoder registers on cke, a strobe exactly 2 cycles after the sampling edge
+       reads the code of the sample before.
+     - low
+     - The code of edge n is valid from just after edge n+2 to just after edge n+3, and the
+       ramp bench reads it 2.5 cycles after its edge.
+     - The ramp rows and tests/test_ramp.py.
+   * - R16
+     - The first comparator's pair worked in weak inversion, so its trip points scaled like
+       kT/q, by -27 % at -40 C and +22 % at 85 C with the trim held.
+     - high
+     - An lvt pair, lvt tails at a level from tail_bias that rises with supply and temperature.
+     - ``make scale``, the ramp rows at every corner, ``make crossings``.
+   * - R17
+     - Range B's 280 fF plate diluted the trim bank, so comparator 15 reached only 43.3 mV at
+       ss_cold and code 0 could not pull ff down to its target.
+     - high
+     - The lvt comparator needs plates of about 30 fF at most, so the bank is diluted far less.
+       Comparator 15 reaches 61 mV in range B at ss_cold and 115 mV at ff_hot (trim bench).
+     - trim_range at every corner.
+   * - R18
+     - A 6.2 mV step at the 31 to 32 carry of comparator 15 was missed, because the trim bench
+       measured 18 of 64 codes.
+     - medium
+     - The trim bench measures all 64 codes of comparators 8 and 15 in both ranges, on the
+       comparators alone.
+     - trim_step and trim_range.
+   * - R19
+     - The libngspice sessions ran without the simulator settings of signoff's own decks.
+     - medium
+     - Every session issues the same settings before it reads its deck, and its log shows them.
+     - The session log and tests/test_ngspice.py.
+   * - R20
+     - Kickback sat at its limit (0.10 LSB at tt, 0.12 LSB at ff_hot) before the layout added
+       its own coupling.
+     - medium
+     - About 0.05 LSB on the schematic before the comparator is drawn.
+     - The kickback row, extracted once comparator_top is drawn (listed in signoff/pending).
+   * - R21
+     - On an ideal level, comparator 15 at -4.9 % sat 3.9 mV from the mid-code-14 sample at ff,
+       less than residual and memory need, before tail_bias adds its own error.
+     - high
+     - The comparator closes the scale with about 1 % of margin on an ideal level first, and
+       tail_bias gets a temperature budget of about +-1 mV.
+     - ``make scale`` with the transistor tail_bias, the ramp rows at every corner.
+   * - R22
+     - Range B's largest step was 6.4 mV and its reach +-90 mV against about 105 mV needed.
+     - high
+     - Trim drivers scaled with their bits and equal plate area in every bank make the steps even.
+       Range B's largest step is 6.0 mV at ss_cold on comparator 8, at the limit, with no
+       seventh bit or rng-switched unit.
+     - The trim bench over all 64 codes, trim_step and trim_range at every corner.
+   * - R23
+     - 30 tail gates switched from the level line draw 0.25 pC at each rising edge of ck, and a
+       single-comparator bench with 2 tails sees another level than the converter with 30.
+     - high
+     - The tail gates sit on the level permanently and a switch on ck is placed below each
+       tail, so the line carries no gate charge. Single-comparator benches load tail_bias with
+       comparator_tail_dummy for the comparators left out.
+     - ``make scale`` and the trim bench with the real tail_bias and load.
+   * - R24
+     - Noise on the level moves every trip point in proportion, so 1 mV rms on the level is
+       about 1 mV rms at comparator 15 in range B.
+     - medium
+     - The level's noise is held to about 0.35 mV rms and the noise bench adds it through the
+       trip sensitivity that it measures on comparator 15 in range B.
+     - The noise row.
+   * - R25
+     - A 1 ms supply ramp with the clock running is 200,000 cycles, and a change of rng with a
+       slow line takes thousands of converter cycles.
+     - medium
+     - The 1 ms ramp runs with the clock stopped and the 1 us ramp with the clock and its load.
+       Each range of a sample runs in its own session from a settled level.
+     - The startup bench and the CPU figures in doc/design_notes.rst.

@@ -13,10 +13,22 @@ from typing import Mapping, Sequence
 
 import numpy as np
 
-LIBRARY       = Path("/usr/local/lib/libngspice.so")
-DEFAULT_SEED  = 1
-LOG_NAME      = "ngspice.log"
-MESSAGE_LINES = 20
+LIBRARY         = Path("/usr/local/lib/libngspice.so")
+DEFAULT_SEED    = 1
+LOG_NAME        = "ngspice.log"
+MESSAGE_LINES   = 20
+MESSAGE_VECTORS = 40
+
+# The same settings as the .spiceinit that signoff writes for its own decks
+# on this kit. libngspice reads no .spiceinit, so every session issues them
+# before it sources a deck, and the kit's models then run under one mode.
+SETTINGS = (
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+)
 
 ANALYSES = {"ac", "dc", "disto", "noise", "op", "pz", "run", "sens", "sp", "tf", "tran"}
 REFUSED  = {"quit", "exit", "bg_run", "bg_halt", "bg_resume", "bg_ctrl"}
@@ -202,7 +214,8 @@ class Session:
         _open_session = self
 
         try:
-            self.command("set num_threads=1")
+            for setting in SETTINGS:
+                self.command(setting)
             self.command(f"setseed {seed}")
             self.command(f"source {deck}")
         except BaseException:
@@ -286,9 +299,17 @@ class Session:
                                      "since the deck was loaded or since the last failure")
         values = self.library.vector(f"{self.plot}.{name}")
         if values is None:
-            held = ", ".join(sorted(self.library.vector_names(self.plot)))
+            names = sorted(self.library.vector_names(self.plot))
+            held = ", ".join(names[:MESSAGE_VECTORS]) + (f" and {len(names) - MESSAGE_VECTORS} more"
+                                                         if len(names) > MESSAGE_VECTORS else "")
             raise MissingVectorError(f"vector '{name}' is not in plot {self.plot}, which holds: {held}")
         return values
+
+    def vector_names(self) -> list[str]:
+        """Names of the vectors of the last analysis."""
+        if self.plot is None:
+            raise MissingVectorError("no analysis has finished since the deck was loaded or since the last failure")
+        return sorted(self.library.vector_names(self.plot))
 
     def alter(self, device: str, parameter: str, value: float | Sequence[float]) -> None:
         """Sets an instance parameter, such as the dc or pwl of a source, for the next analysis."""

@@ -1,5 +1,5 @@
 # ==============================================================================
-# ramp.py  Ramp and fast-input code error counts
+# ramp.py  Ramp, fast-input and over-range code error counts
 # ==============================================================================
 
 from __future__ import annotations
@@ -16,6 +16,8 @@ RAMP_SAMPLES     = 128
 SAMPLES_PER_CODE = RAMP_SAMPLES // CODES
 FAST_SAMPLES     = 16
 FAST_PAIRS       = ((1, 14), (2, 13), (3, 12), (4, 11), (5, 10), (6, 9), (7, 8))
+OVER_RANGE       = 1.5
+OVER_RANGE_CODES = (15, 1, 0, 14)
 
 
 class CodeRecordError(ValueError):
@@ -53,13 +55,23 @@ class FastErrors:
 
 
 @dataclass(frozen=True)
-class RecordErrors:
-    ramp: RampErrors
-    fast: FastErrors
+class OverRangeErrors:
+    wrong_samples: tuple[int, ...]
 
     @property
     def total(self) -> int:
-        return self.ramp.total + self.fast.total
+        return len(self.wrong_samples)
+
+
+@dataclass(frozen=True)
+class RecordErrors:
+    ramp: RampErrors
+    fast: FastErrors
+    over_range: OverRangeErrors
+
+    @property
+    def total(self) -> int:
+        return self.ramp.total + self.fast.total + self.over_range.total
 
 
 # ------------------------------------------------------------------------------
@@ -103,12 +115,30 @@ def fast_levels_mv(lsb_mv: float, count: int = FAST_SAMPLES) -> list[float]:
     return [(code - CODES / 2 + 0.5) * lsb for code in fast_expected_codes(count)]
 
 
+def over_range_expected_codes() -> list[int]:
+    """+1.5 FS clipped to 15, mid-code 1, -1.5 FS clipped to 0, mid-code 14."""
+    return list(OVER_RANGE_CODES)
+
+
+def over_range_levels_mv(lsb_mv: float) -> list[float]:
+    """Over-range samples at 1.5 times the full-scale peak, each followed by a mid-code sample."""
+    lsb = _lsb(lsb_mv)
+    peak = OVER_RANGE * CODES / 2 * lsb
+    after_top, after_bottom = ((code - CODES / 2 + 0.5) * lsb for code in OVER_RANGE_CODES[1::2])
+    return [peak, after_top, -peak, after_bottom]
+
+
+def record_length(fast_count: int = FAST_SAMPLES) -> int:
+    return RAMP_SAMPLES + _count(fast_count) + len(OVER_RANGE_CODES)
+
+
 def record_levels_mv(lsb_mv: float, fast_count: int = FAST_SAMPLES) -> list[float]:
-    return ramp_levels_mv(lsb_mv) + fast_levels_mv(lsb_mv, fast_count)
+    """Ramp, fast-input and over-range samples in that order, in mV."""
+    return ramp_levels_mv(lsb_mv) + fast_levels_mv(lsb_mv, fast_count) + over_range_levels_mv(lsb_mv)
 
 
 def record_expected_codes(fast_count: int = FAST_SAMPLES) -> list[int]:
-    return ramp_expected_codes() + fast_expected_codes(fast_count)
+    return ramp_expected_codes() + fast_expected_codes(fast_count) + over_range_expected_codes()
 
 
 # ------------------------------------------------------------------------------
@@ -149,13 +179,23 @@ def ramp_errors(codes: Sequence[int]) -> RampErrors:
 
 
 def fast_errors(codes: Sequence[int], count: int = FAST_SAMPLES) -> FastErrors:
-    """Errors of the fast-input samples, each read 1.5 cycles after its edge."""
+    """Errors of the fast-input samples, each read 2.5 cycles after its edge."""
     record = _codes(codes, _count(count), "fast-input")
     expected = fast_expected_codes(count)
     return FastErrors(tuple(j for j, (code, ideal) in enumerate(zip(record, expected)) if code != ideal))
 
 
+def over_range_errors(codes: Sequence[int]) -> OverRangeErrors:
+    """Errors of the over-range samples and the mid-code sample after each, all exact."""
+    record = _codes(codes, len(OVER_RANGE_CODES), "over-range")
+    return OverRangeErrors(tuple(j for j, (code, ideal) in enumerate(zip(record, OVER_RANGE_CODES))
+                                 if code != ideal))
+
+
 def record_errors(codes: Sequence[int], fast_count: int = FAST_SAMPLES) -> RecordErrors:
-    """Errors of a full record, ramp samples first."""
-    record = _codes(codes, RAMP_SAMPLES + _count(fast_count), "ramp and fast-input")
-    return RecordErrors(ramp_errors(record[:RAMP_SAMPLES]), fast_errors(record[RAMP_SAMPLES:], fast_count))
+    """Errors of a full record in the order of record_levels_mv."""
+    record = _codes(codes, record_length(fast_count), "record")
+    fast_end = RAMP_SAMPLES + _count(fast_count)
+    return RecordErrors(ramp_errors(record[:RAMP_SAMPLES]),
+                        fast_errors(record[RAMP_SAMPLES:fast_end], fast_count),
+                        over_range_errors(record[fast_end:]))

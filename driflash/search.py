@@ -7,7 +7,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 from numbers import Integral, Real
-from typing import Protocol, Sequence
+from typing import Callable, Protocol, Sequence
 
 import numpy as np
 
@@ -232,28 +232,62 @@ def bisect_trip_points(passes: Passes, centres_mv: Sequence[float], window_mv: f
                        trims: Sequence[int] | None = None, max_widenings: int = 4) -> Bisection:
     """Bisects every trip point within centre +- window to resolution_mv."""
     centres = per_comparator_mv(centres_mv, "centre")
+    codes = [DEFAULT_TRIM] * COMPARATORS if trims is None else trim_words(trims)
+    log = _PassLog(passes)
+    return bisect(lambda levels: log.run(levels, codes), centres, window_mv, resolution_mv, limit_mv=limit_mv,
+                  max_widenings=max_widenings)
+
+
+def bisect(decide: Callable[[list[float]], Sequence[bool]], centres_mv: Sequence[float], window_mv: float,
+           resolution_mv: float = 0.25, *, limit_mv: float, max_widenings: int = 4,
+           names: Sequence[str] | None = None) -> Bisection:
+    """Bisects the trip points of several comparators at once, one call of decide a step.
+
+    decide(levels) holds levels[i] at comparator i and returns whether each
+    tripped. Each window is centre +- window and is widened on its failing
+    side only, doubling each time, within +-limit_mv.
+    """
+    centres = _finite_list(centres_mv, "centre", names)
+    count = len(centres)
+    names = [f"comparator {i + 1}" for i in range(count)] if names is None else list(names)
+    if len(names) != count:
+        raise ValueError(f"{len(names)} names given for {count} centres")
     window = positive(window_mv, "window_mv")
     resolution = positive(resolution_mv, "resolution_mv")
     limit = positive(limit_mv, "limit_mv")
     if isinstance(max_widenings, bool) or not isinstance(max_widenings, Integral) or max_widenings < 0:
         raise ValueError(f"max_widenings must be a non-negative integer, got {max_widenings!r}")
-    codes = [DEFAULT_TRIM] * COMPARATORS if trims is None else trim_words(trims)
-    for k, centre in enumerate(centres, start=1):
+    for name, centre in zip(names, centres):
         if abs(centre) >= limit:
-            raise ValueError(f"centre of comparator {k} ({centre:+.3f} mV) is outside the limit +-{limit:.3f} mV")
+            raise ValueError(f"centre of {name} ({centre:+.3f} mV) is outside the limit +-{limit:.3f} mV")
 
-    log = _PassLog(passes)
-    half = [window] * COMPARATORS
+    steps = 0
+
+    def run(levels: list[float]) -> list[bool]:
+        nonlocal steps
+        steps += 1
+        decisions = decide(list(levels))
+        if isinstance(decisions, (str, bytes)):
+            raise PassError(f"step {steps} returned a string instead of {count} decisions")
+        decisions = list(decisions)
+        if len(decisions) != count:
+            raise PassError(f"step {steps} returned {len(decisions)} decisions, expected {count}")
+        for name, decision in zip(names, decisions):
+            if not isinstance(decision, (bool, np.bool_)):
+                raise PassError(f"step {steps} decision of {name} is not a boolean: {decision!r}")
+        return [bool(decision) for decision in decisions]
+
+    half = [window] * count
     low = [max(centre - window, -limit) for centre in centres]
     high = [min(centre + window, limit) for centre in centres]
 
     # window edges
-    low_tripped = log.run(low, codes)
-    high_tripped = log.run(high, codes)
+    low_tripped = run(low)
+    high_tripped = run(high)
     pending: dict[int, int] = {}
-    for i in range(COMPARATORS):
+    for i in range(count):
         if low_tripped[i] and not high_tripped[i]:
-            raise BracketError(f"comparator {i + 1} trips at {low[i]:+.3f} mV but not at {high[i]:+.3f} mV; "
+            raise BracketError(f"{names[i]} trips at {low[i]:+.3f} mV but not at {high[i]:+.3f} mV; "
                                "its decisions are not monotonic in the input")
         if low_tripped[i]:
             pending[i] = -1
@@ -271,13 +305,13 @@ def bisect_trip_points(passes: Passes, centres_mv: Sequence[float], window_mv: f
         for i, side in pending.items():
             edge = low[i] if side < 0 else high[i]
             if abs(edge) >= limit:
-                raise BracketError(_unbracketed(i, side, edge, centres[i], half[i], limit))
+                raise BracketError(_unbracketed(names[i], side, edge, centres[i], half[i], limit))
 
-        levels = [(low[i] + high[i]) / 2.0 for i in range(COMPARATORS)]
+        levels = [(low[i] + high[i]) / 2.0 for i in range(count)]
         for i, side in pending.items():
             half[i] *= 2.0
             levels[i] = max(min(centres[i] + side * half[i], limit), -limit)
-        tripped = log.run(levels, codes)
+        tripped = run(levels)
 
         for i, side in list(pending.items()):
             edge = levels[i]
@@ -293,7 +327,7 @@ def bisect_trip_points(passes: Passes, centres_mv: Sequence[float], window_mv: f
                 del pending[i]
 
     if pending:
-        problems = [_unbracketed(i, side, low[i] if side < 0 else high[i], centres[i], half[i], limit)
+        problems = [_unbracketed(names[i], side, low[i] if side < 0 else high[i], centres[i], half[i], limit)
                     for i, side in pending.items()]
         raise BracketError(f"after {max_widenings} widenings, " + "; ".join(problems))
 
@@ -301,18 +335,33 @@ def bisect_trip_points(passes: Passes, centres_mv: Sequence[float], window_mv: f
     widest = max(h - l for l, h in zip(low, high))
     for _ in range(halvings_needed(widest, resolution)):
         middle = [(l + h) / 2.0 for l, h in zip(low, high)]
-        tripped = log.run(middle, codes)
-        for i in range(COMPARATORS):
+        tripped = run(middle)
+        for i in range(count):
             if tripped[i]:
                 high[i] = middle[i]
             else:
                 low[i] = middle[i]
 
     trip_points = tuple((l + h) / 2.0 for l, h in zip(low, high))
-    return Bisection(trip_points, tuple(low), tuple(high), tuple(widened), log.count)
+    return Bisection(trip_points, tuple(low), tuple(high), tuple(widened), steps)
 
 
-def _unbracketed(index: int, side: int, edge: float, centre: float, half: float, limit: float) -> str:
+def _finite_list(values: Sequence[float], name: str, names: Sequence[str] | None) -> list[float]:
+    if isinstance(values, (str, bytes)):
+        raise ValueError(f"{name} must be a sequence of numbers, got a string")
+    items = list(values)
+    if not items:
+        raise ValueError(f"no {name} given")
+    numbers = []
+    for i, value in enumerate(items):
+        label = names[i] if names is not None and i < len(names) else f"comparator {i + 1}"
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, Real) or not math.isfinite(float(value)):
+            raise ValueError(f"{name} of {label} is not a finite number: {value!r}")
+        numbers.append(float(value))
+    return numbers
+
+
+def _unbracketed(name: str, side: int, edge: float, centre: float, half: float, limit: float) -> str:
     where = "below" if side < 0 else "above"
-    return (f"comparator {index + 1} trip point is {where} {edge:+.3f} mV, outside its window of "
+    return (f"{name} trip point is {where} {edge:+.3f} mV, outside its window of "
             f"+-{half:.3f} mV around {centre:+.3f} mV (limit +-{limit:.3f} mV)")

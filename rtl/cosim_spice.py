@@ -12,6 +12,7 @@ from gate_netlist import Netlist, NetlistError
 CELL = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{')
 PIN = re.compile(r'^\s*pin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{')
 CAPACITANCE = re.compile(r'^\s*(?:rise_|fall_)?capacitance\s*:\s*([0-9.eE+-]+)\s*;')
+CONTROL = ("cke", "rst_n")
 
 
 def read_pin_capacitance(path, wanted):
@@ -93,6 +94,9 @@ def main():
         for bit in inputs:
             if loads[netlist.canonical(bit)] == 0.0:
                 raise NetlistError(f"input {bit} drives no cell")
+        for name in CONTROL:
+            if name not in inputs:
+                raise NetlistError(f"the netlist has no input {name}")
     except (NetlistError, OSError) as error:
         sys.stderr.write(f"cosim_spice.py: error: {error}\n")
         return 1
@@ -101,7 +105,7 @@ def main():
 
     names_in = [spice_name(bit) for bit in inputs]
     names_out = [spice_name(bit) for bit in outputs]
-    control = [name for name in names_in if name in ("ckb", "rst_n")]
+    control = [name for name in names_in if name in CONTROL]
     data = [name for name in names_in if name not in control]
     digital_in = ["d_" + name for name in names_in]
     digital_out = ["d_" + name for name in names_out]
@@ -128,7 +132,7 @@ def main():
 
     lines += [
         "",
-        "* ckb and rst_n cross a single threshold, because an edge through X would corrupt the",
+        "* cke and rst_n cross a single threshold, because an edge through X would corrupt the",
         "* flip-flop primitives of the kit. The t inputs keep a band, so a late t is captured as X.",
         ".model encoder_control_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}",
         "+ rise_delay=10p fall_delay=10p",

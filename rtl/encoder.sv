@@ -3,7 +3,7 @@
 // ============================================================================
 
 module encoder (
-  input  logic        ckb,
+  input  logic        cke,
   input  logic        rst_n,
   input  logic [15:1] t,
   output logic [3:0]  code
@@ -18,7 +18,9 @@ module encoder (
   // ---------------------------------------------------------------------------
   // Thermometer register
   // ---------------------------------------------------------------------------
-  always_ff @(posedge ckb or negedge rst_n)
+  // cke rises two gate delays before the comparators' ck, so t still holds the
+  // previous sample's decisions, which the SR latches kept through the reset.
+  always_ff @(posedge cke or negedge rst_n)
     if (!rst_n) t_q <= '0;
     else        t_q <= t;
 
@@ -52,7 +54,7 @@ module encoder (
   // ---------------------------------------------------------------------------
   // Output register
   // ---------------------------------------------------------------------------
-  always_ff @(posedge ckb or negedge rst_n)
+  always_ff @(posedge cke or negedge rst_n)
     if (!rst_n) code <= '0;
     else        code <= binary;
 

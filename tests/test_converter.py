@@ -2,9 +2,12 @@
 # test_converter.py  Co-simulation message and deck tests
 # ==============================================================================
 
+import numpy as np
 import pytest
 
-from driflash.converter import MAX_STEP, SimulationError, judge_cosim_messages
+from driflash.clocked import PERIOD
+from driflash.converter import CODE_LATENCY, MAX_STEP, Converter, SimulationError, initial_lines, judge_cosim_messages
+from driflash.ramp import UNKNOWN
 
 
 def write(tmp_path, lines):
@@ -26,14 +29,14 @@ def test_short_reversals_are_counted(tmp_path, capsys):
 
 
 def test_reversal_longer_than_a_step_fails(tmp_path):
-    with pytest.raises(SimulationError, match="more than one 100 ps step"):
+    with pytest.raises(SimulationError, match=f"more than one {MAX_STEP * 1e12:.0f} ps step"):
         judge_cosim_messages(write(tmp_path, [reversal(1e-06, 1e-06 - 2 * MAX_STEP)]))
 
 
 def test_longest_reversal_is_judged_in_either_order(tmp_path):
     for lines in ([reversal(1e-06, 1e-06 - 1e-12), reversal(2e-06, 2e-06 - 3 * MAX_STEP)],
                   [reversal(2e-06, 2e-06 - 3 * MAX_STEP), reversal(1e-06, 1e-06 - 1e-12)]):
-        with pytest.raises(SimulationError, match="300.0 ps"):
+        with pytest.raises(SimulationError, match=f"{3 * MAX_STEP * 1e12:.1f} ps"):
             judge_cosim_messages(write(tmp_path, lines))
 
 
@@ -46,3 +49,57 @@ def test_empty_log_passes_silently(tmp_path, capsys):
     judge_cosim_messages(write(tmp_path, []))
 
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# Code latency
+# ------------------------------------------------------------------------------
+
+class Waveforms:
+    """code[3:0] of the sample of edge m valid from 0.3 ns after edge m + 2 to 0.3 ns after edge m + 3."""
+
+    def __init__(self, samples):
+        from driflash.clocked import edge
+        self.times = np.arange(0.0, edge(samples + 4), 10e-12)
+        sample = np.floor((self.times - 0.3e-9 - edge(0)) / PERIOD).astype(int) - 2
+        self.codes = np.where(sample >= 0, (sample * 5 + 3) % 16, 0)
+
+    def vector(self, name):
+        if name == "time":
+            return self.times
+        bit = int(name[len("v(code"):-1])
+        return np.where(self.codes >> bit & 1, 1.8, 0.0)
+
+
+def test_codes_are_read_two_and_a_half_cycles_after_their_edge():
+    converter = Converter.__new__(Converter)
+    converter.session = Waveforms(12)
+    converter.vdd = 1.8
+
+    assert CODE_LATENCY == pytest.approx(2.5 * PERIOD)
+    assert [converter.code(m) for m in range(10)] == [(m * 5 + 3) % 16 for m in range(10)]
+
+
+def test_code_between_levels_is_unknown():
+    converter = Converter.__new__(Converter)
+    converter.session = Waveforms(4)
+    converter.session.vector = lambda name: (converter.session.times if name == "time"
+                                             else np.full(converter.session.times.size, 0.9))
+    converter.vdd = 1.8
+
+    assert converter.code(1) is UNKNOWN
+
+
+# ------------------------------------------------------------------------------
+# Settled start
+# ------------------------------------------------------------------------------
+
+def test_bias_snapshot_becomes_ic_lines_inside_the_converter():
+    lines = initial_lines({"vtail": 0.8014, "xbias.vgf": 0.905353, "xbias.xr0.rb": 0.5, "xbias.ao": 1.1,
+                           "xbias.vref": 0.8023})
+
+    ic = [line for line in lines if line.startswith(".ic")]
+    assert len(ic) == 2
+    assert ic[0] == ".ic v(xadc.vtail)=0.801400 v(xadc.xbias.vgf)=0.905353 v(xadc.xbias.xr0.rb)=0.500000 v(xadc.xbias.ao)=1.100000"
+    assert ic[1] == ".ic v(xadc.xbias.vref)=0.802300"
+    assert initial_lines(None) == [] and initial_lines({}) == []

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from driflash.ngspice import MissingVectorError, Session, SessionError, SimulationError
+from driflash.ngspice import SETTINGS, MissingVectorError, Session, SessionError, SimulationError
 
 ROOT  = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -43,6 +43,25 @@ def test_rc_reaches_63_percent_at_tau(tmp_path):
     log = (tmp_path / "ngspice.log").read_text()
     assert "> set num_threads=1" in log
     assert "No. of Data Rows" in log
+
+
+def test_signoff_settings_precede_the_deck(tmp_path):
+    with Session(RC, tmp_path) as session:
+        shown = session.command("set")
+
+    log = (tmp_path / "ngspice.log").read_text()
+    positions = [log.index(f"> {setting}") for setting in SETTINGS]
+    assert positions == sorted(positions)
+    assert positions[-1] < log.index("> source ")
+    assert "Compatibility modes selected: hs a" in log
+    assert "No compatibility mode selected" not in log
+    assert any("ngbehavior" in line and "hsa" in line for line in shown)
+    assert any("numdgt" in line and "10" in line for line in shown)
+
+
+def test_settings_match_those_of_signoff_decks():
+    assert SETTINGS == ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                        "set ngbehavior=hsa")
 
 
 def test_alter_between_transients(tmp_path):

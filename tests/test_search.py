@@ -8,6 +8,7 @@ import pytest
 from driflash.search import (
     BracketError,
     PassError,
+    bisect,
     bisect_trip_points,
     nominal_trip_points,
     planned_bisection_passes,
@@ -245,3 +246,62 @@ def test_bisection_rejects_bad_input():
         bisect_trip_points(Reply([False] * 16), centres, 8.0, limit_mv=600.0)
     with pytest.raises(PassError, match="not a boolean"):
         bisect_trip_points(Reply(["1"] * 15), centres, 8.0, limit_mv=600.0)
+
+
+# ------------------------------------------------------------------------------
+# Bisection of a few comparators through an adapter
+# ------------------------------------------------------------------------------
+
+class Pair:
+    """Two comparators decided in one step, as on the single-comparator bench."""
+
+    def __init__(self, trips_mv):
+        self.trips_mv = list(trips_mv)
+        self.steps = 0
+
+    def decide(self, levels_mv):
+        self.steps += 1
+        return [level > trip for level, trip in zip(levels_mv, self.trips_mv)]
+
+
+@pytest.mark.parametrize("trips_mv", [(-116.8, 87.4), (87.4, -116.8)])
+def test_bisect_two_comparators_far_from_their_centres(trips_mv):
+    pair = Pair(trips_mv)
+
+    found = bisect(pair.decide, [0.0, 0.0], 2.0, 0.1, limit_mv=900.0, max_widenings=8, names=["c8", "c15"])
+
+    assert found.trip_points_mv == pytest.approx(trips_mv, abs=0.05)
+    assert found.widened == (1, 2)
+    assert found.passes == pair.steps
+
+
+def test_bisect_single_comparator_adapter():
+    trip = 173.3
+    calls = []
+
+    def decide(levels):
+        calls.append(levels)
+        return [levels[0] > trip]
+
+    found = bisect(decide, [175.0], 8.0, 0.25, limit_mv=500.0, names=["comparator 15 after -200 mV"])
+
+    assert found.trip_points_mv[0] == pytest.approx(trip, abs=0.125)
+    assert all(len(levels) == 1 for levels in calls)
+    assert found.passes == len(calls) == planned_bisection_passes(8.0, 0.25)
+
+
+def test_bisect_names_the_comparator_that_misses():
+    pair = Pair((0.0, 950.0))
+    with pytest.raises(BracketError, match=r"c15 trip point is above \+900"):
+        bisect(pair.decide, [0.0, 350.0], 2.0, 0.1, limit_mv=900.0, max_widenings=12, names=["c8", "c15"])
+
+
+def test_bisect_rejects_malformed_steps():
+    with pytest.raises(PassError, match="returned 1 decisions, expected 2"):
+        bisect(lambda levels: [True], [0.0, 1.0], 2.0, limit_mv=10.0)
+    with pytest.raises(PassError, match="decision of c2 is not a boolean"):
+        bisect(lambda levels: [True, 1], [0.0, 1.0], 2.0, limit_mv=10.0, names=["c1", "c2"])
+    with pytest.raises(ValueError, match="centre of comparator 2 is not a finite number"):
+        bisect(lambda levels: [True, True], [0.0, float("nan")], 2.0, limit_mv=10.0)
+    with pytest.raises(ValueError, match="2 names given for 1 centres"):
+        bisect(lambda levels: [True], [0.0], 2.0, limit_mv=10.0, names=["a", "b"])

@@ -1,0 +1,286 @@
+# ==============================================================================
+# clocked.py  Clocked decks and transients continued across alterations
+# ==============================================================================
+
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Sequence
+
+import numpy as np
+
+from driflash.ngspice import Session, SimulationError
+
+ROOT        = Path(__file__).resolve().parent.parent
+PERIOD      = 5e-9
+FIRST_EDGE  = 5e-9
+EDGE        = 50e-12
+INPUT_LEAD  = 2.2e-9
+COMMON_MODE = 0.9
+SOURCE_OHMS = 50
+TRIM_TEMP   = 27.0
+TRIM_VDD    = 1.8
+MAX_STEP    = 50e-12
+RUN_END     = 50e-6
+KIT         = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+
+# ------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+    seed:    int | None
+    header:  Path
+    netlist: Path
+    workdir: Path
+
+    @property
+    def at_trim_condition(self) -> bool:
+        return abs(self.vdd - TRIM_VDD) < 1e-9 and abs(self.temp - TRIM_TEMP) < 1e-9
+
+
+def corner_from_environment() -> Corner:
+    """The corner that signoff hands a command bench."""
+    needed = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+              "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing environment: {', '.join(missing)} (run this through signoff)")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                  float(os.environ["SIGNOFF_TEMP"]), int(seed) if seed else None, Path(os.environ["SIGNOFF_HEADER"]),
+                  Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+
+
+def retarget_header(text: str, temp: float, vdd: float, source: str = "header") -> str:
+    """A corner header with its .temp and .param vdd lines replaced."""
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", text)
+    text, vdds = re.subn(r"(?im)^(\.param\s+vdd\s*=\s*)\S+", rf"\g<1>{vdd:g}", text)
+    if temps != 1 or vdds != 1:
+        raise SimulationError(f"{source} has {temps} .temp and {vdds} .param vdd lines, expected one each")
+    return text
+
+
+def trim_condition(corner: Corner) -> Corner:
+    """The same process and sample at 27 C and 1.8 V, with a header of its own."""
+    if corner.at_trim_condition:
+        return corner
+    text = retarget_header(corner.header.read_text(), TRIM_TEMP, TRIM_VDD, f"header {corner.header}")
+    folder = corner.workdir / "trim_condition"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(text)
+    return Corner(f"{corner.name}_trim", corner.process, TRIM_VDD, TRIM_TEMP, corner.seed, header, corner.netlist,
+                  folder)
+
+
+def kit_header(process: str, passives: str, temp: float, vdd: float, seed: int = 1) -> str:
+    """Continuous models of one process with res and cap at nom, high or low, as signoff writes them."""
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"process must be one of tt, ss, ff, sf, fs, got {process!r}")
+    if passives not in ("nom", "high", "low"):
+        raise ValueError(f"passives must be nom, high or low, got {passives!r}")
+    rescap = "typical__cap_typical" if passives == "nom" else f"{passives}__cap_{passives}"
+    continuous = KIT / "continuous"
+    lines = [
+        f"* {process}, res {passives}, cap {passives}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {continuous / f'parameters_fet_{process}.spice'}",
+        f".include {continuous / f'parameters_res_{passives}.spice'}",
+        f".include {continuous / f'parameters_cap_{passives}.spice'}",
+        *(f".include {continuous / f'models_{part}.spice'}"
+          for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        f".include {KIT / f'corners/{process}.spice'}",
+        f".include {KIT / f'corners/{process}/specialized_cells.spice'}",
+        f".include {KIT / f'rescap/res_{rescap}.spice'}",
+        f".include {KIT / f'rescap/res_{rescap}__lin.spice'}",
+        f".option seed={seed}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]
+    for line in lines:
+        if line.startswith(".include ") and not Path(line.split(None, 1)[1]).is_file():
+            raise SimulationError(f"kit file {line.split(None, 1)[1]} is missing")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def clock_pulse(vdd: float) -> list[float]:
+    """Parameters of the clock source's pulse, its first rising edge centred on FIRST_EDGE."""
+    return [0.0, vdd, FIRST_EDGE - EDGE / 2, EDGE, EDGE, PERIOD / 2 - EDGE, PERIOD]
+
+
+def deck_preamble(title: str, corner: Corner, includes: Sequence[Path], options: Sequence[str] = ()) -> list[str]:
+    """Title, includes, options, supplies and the clock source of a clocked deck."""
+    for path in includes:
+        if not Path(path).is_file():
+            raise SimulationError(f"{path} is missing")
+    lines = [
+        title,
+        "",
+        "* include",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        *(f".include {path}" for path in includes),
+        "",
+    ]
+    if options:
+        lines += ["* options", *options, ""]
+    lines += [
+        "* supplies",
+        "* The supply node is not called vdd, because ngspice reads a node of a long",
+        "* instance line that shares a .param's name as that parameter.",
+        "vsupply  vpwr  0  {vdd}",
+        "vground  vss   0  0",
+        "",
+        "* clock",
+        f"vclock   clks  0  pulse(0 {{vdd}} {' '.join(f'{value:.4g}' for value in clock_pulse(0.0)[2:])})",
+        f"rclock   clks  clk  {SOURCE_OHMS}",
+        "",
+    ]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Continued transient
+# ------------------------------------------------------------------------------
+
+def edge(cycle: int) -> float:
+    """Time of the rising clock edge that samples cycle."""
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def volts_at(times: np.ndarray, volts: np.ndarray, time: float) -> float:
+    if times.size == 0 or not times[0] <= time <= times[-1]:
+        raise SimulationError(f"no simulated value at {time * 1e9:.3f} ns")
+    return float(np.interp(time, times, volts))
+
+
+class ClockedRun:
+    """One transient that pauses where a source must change and then resumes.
+
+    The first pause starts the transient from its operating point, and a later
+    start() begins a new one, for example after a change of temperature.
+    """
+
+    def __init__(self, session: Session, vdd: float, max_step: float = MAX_STEP):
+        self.session = session
+        self.vdd = vdd
+        self.max_step = max_step
+        self.time = 0.0
+        self.started = False
+
+    def start(self) -> None:
+        """Drops the running transient, so that the next pause begins a new one from its operating point."""
+        self.session.command("destroy all")
+        self.time = 0.0
+        self.started = False
+
+    def advance(self, time: float) -> None:
+        """Runs the transient on to time."""
+        if time <= self.time:
+            raise SimulationError(f"cannot run back to {time:.4g} s from {self.time:.4g} s")
+        self.session.command("delete all")
+        self.session.command(f"stop when time = {time:.6e}")
+        if self.started:
+            self.session.command("resume")
+        else:
+            self.session.command(f"tran {self.max_step:.3e} {RUN_END:.3e} 0 {self.max_step:.3e}")
+            self.started = True
+        reached = self.session.vector("time")[-1]
+        if reached < time * (1 - 1e-9):
+            raise SimulationError(f"the transient stopped at {reached:.6g} s before {time:.6g} s")
+        self.time = reached
+
+    def volts(self, node: str, time: float) -> float:
+        return volts_at(self.session.vector("time"), self.session.vector(f"v({node})"), time)
+
+    def level_at(self, node: str, time: float) -> bool:
+        """The logic level of node; fails between 30 % and 70 % of the supply."""
+        volts = self.volts(node, time)
+        if abs(volts - self.vdd / 2) < 0.2 * self.vdd:
+            raise SimulationError(f"{node} is at {volts:.3f} V at {time * 1e9:.3f} ns, neither 0 nor 1")
+        return volts > self.vdd / 2
+
+    def bit_at(self, node: str, time: float) -> bool | None:
+        """The logic level of node, or None between 20 % and 80 % of the supply."""
+        volts = self.volts(node, time)
+        if abs(volts - self.vdd / 2) < 0.3 * self.vdd:
+            return None
+        return volts > self.vdd / 2
+
+
+# ------------------------------------------------------------------------------
+# Settled level line
+# ------------------------------------------------------------------------------
+
+SETTLE_SPAN   = 20
+SETTLE_SPANS  = 3
+SETTLE_MV     = 0.03
+SETTLE_CYCLES = 800
+SLOW_MV       = 0.1
+
+
+def settle_level(one_cycle: Callable[[], int], level_of: Callable[[int], float]) -> int:
+    """Runs cycles until the level line has settled; returns how many.
+
+    The line is read before every SETTLE_SPAN-th sampling edge, and it has
+    settled once it moved less than SETTLE_MV in each of the last SETTLE_SPANS
+    spans. One span is not enough, because the loop of tail_bias overshoots
+    and a reading near the peak would pass.
+
+    A mismatch sample can start the 20 pF filter of tail_bias off its own
+    solution, and that pole takes about 2 us. A line still moving after
+    SETTLE_CYCLES, by less than SLOW_MV a span and less in every span, is
+    accepted with a note, and the bench prints its drift over the run.
+    """
+    readings = []
+    for count in range(1, SETTLE_CYCLES + 1):
+        cycle = one_cycle()
+        if count % SETTLE_SPAN:
+            continue
+        readings.append(level_of(cycle))
+        recent = readings[-SETTLE_SPANS - 1:]
+        if len(recent) > SETTLE_SPANS and all(abs(b - a) * 1e3 < SETTLE_MV for a, b in zip(recent, recent[1:])):
+            return count
+    moves = [(b - a) * 1e3 for a, b in zip(readings[-SETTLE_SPANS - 1:], readings[-SETTLE_SPANS:])]
+    shown = ", ".join(f"{move:+.3f}" for move in moves)
+    dying = all(abs(move) < SLOW_MV for move in moves) and all(abs(b) < abs(a) for a, b in zip(moves, moves[1:]))
+    if not dying:
+        raise SimulationError(f"the level line has not settled after {SETTLE_CYCLES} cycles; it moved "
+                              f"{shown} mV in its last spans of {SETTLE_SPAN} cycles")
+    print(f"note: the level line still moved {shown} mV in its last spans of {SETTLE_SPAN} cycles after "
+          f"{SETTLE_CYCLES} cycles, a slow decay that the run carries on through", flush=True)
+    return SETTLE_CYCLES
+
+
+def crossing(times: np.ndarray, volts: np.ndarray, level: float, after: float, rising: bool) -> float | None:
+    """The first time after `after` at which volts crosses level in the given direction, or None."""
+    start = int(np.searchsorted(times, after))
+    span_times, span_volts = times[start:], volts[start:]
+    above = span_volts > level
+    if rising:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    if found.size == 0:
+        return None
+    i = int(found[0])
+    t0, t1, v0, v1 = span_times[i], span_times[i + 1], span_volts[i], span_volts[i + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))

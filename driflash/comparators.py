@@ -1,0 +1,417 @@
+# ==============================================================================
+# comparators.py  Comparators 8 and 15 alone with their loads
+# ==============================================================================
+
+from __future__ import annotations
+
+import argparse
+from pathlib import Path
+from typing import Mapping, Sequence
+
+import numpy as np
+
+from driflash.clocked import (COMMON_MODE, INPUT_LEAD, MAX_STEP, PERIOD, ROOT, SOURCE_OHMS, ClockedRun, Corner,
+                              clock_pulse, corner_from_environment, crossing, deck_preamble, edge, settle_level)
+from driflash.ngspice import Session, SimulationError
+from driflash.search import COMPARATORS, TRIM_BITS, TRIM_CODES, BracketError, bisect
+from driflash.workers import run_jobs
+
+UNDER_TEST        = (8, 15)
+LEFT_OUT          = tuple(k for k in range(1, COMPARATORS + 1) if k not in UNDER_TEST)
+NOMINAL_MV        = {"a": {8: 0.0, 15: 175.0}, "b": {8: 0.0, 15: 350.0}}
+READ_AFTER_EDGE   = 4.0e-9
+PREVIOUS_BELOW_MV = {"a": 25.0, "b": 50.0}
+PIN_OHMS          = 1000
+INPUT_LINE        = "300f"
+LEAF_LOAD         = "20f"
+LEAF_WIRE         = "10f"
+CKE_LOAD          = "68f"
+THERMOMETER       = "7f"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, options: str = "") -> Path:
+    """Comparators 8 and 15 with the clock tree, SR latches, tail_bias and 13 tail dummies."""
+    folder = corner.workdir if folder is None else folder
+    includes = [ROOT / "circuits" / name for name in
+                ("comparator_top.spice", "sr_latch.spice", "clock_tree.spice", "tail_bias.spice")]
+    trims = {k: " ".join(f"trim{k:02d}_{b}" for b in range(TRIM_BITS)) for k in UNDER_TEST}
+    lines = deck_preamble("comparators 8 and 15 with their loads", corner, includes,
+                          [f".option {options}"] if options else [])
+    lines += [
+        "* clock tree",
+        "xclock   clk " + " ".join(f"ck{k:02d}" for k in range(1, COMPARATORS + 1)) + " cke vpwr vss clock_tree",
+        f"ccke     cke   vss  {CKE_LOAD}",
+        *(f"cwck{k:02d}   ck{k:02d}  vss  {LEAF_WIRE}" for k in UNDER_TEST),
+        "* Each left-out leaf drives a tail dummy, which holds the tail gate driver,",
+        "* plus a capacitor for the comparator's reset gates and the leaf's wire.",
+        *(f"cleaf{k:02d}  ck{k:02d}  vss  {LEAF_LOAD}" for k in LEFT_OUT),
+        "",
+        "* tail level and the tails of the comparators left out",
+        "xbias    rng vtail vpwr vss tail_bias",
+        *(f"xdummy{k:02d} ck{k:02d} vtail vpwr vss comparator_tail_dummy" for k in LEFT_OUT),
+        "",
+        "* range and trim pins",
+        f"vrange   rngs  0  {{vdd}}" if range_b else "vrange   rngs  0  0",
+        f"rrange   rngs  rng  {PIN_OHMS}",
+    ]
+    for k in UNDER_TEST:
+        for b in range(TRIM_BITS):
+            lines += [f"vt{k:02d}_{b}  trims{k:02d}_{b}  0  0",
+                      f"rt{k:02d}_{b}  trims{k:02d}_{b}  trim{k:02d}_{b}  {PIN_OHMS}"]
+    lines += ["", "* inputs, 50 ohm a side into the input line"]
+    for k in UNDER_TEST:
+        lines += [f"vinp{k:02d}  inp{k:02d}s  0  dc {COMMON_MODE}", f"vinn{k:02d}  inn{k:02d}s  0  dc {COMMON_MODE}",
+                  f"rinp{k:02d}  inp{k:02d}s  inp{k:02d}  {SOURCE_OHMS}",
+                  f"rinn{k:02d}  inn{k:02d}s  inn{k:02d}  {SOURCE_OHMS}",
+                  f"cinp{k:02d}  inp{k:02d}  vss  {INPUT_LINE}", f"cinn{k:02d}  inn{k:02d}  vss  {INPUT_LINE}"]
+    lines += [
+        "",
+        "* comparators and their SR latches",
+        f"xcmp08   inp08 inn08 ck08 outp08 outn08 vrp08 vrn08 {trims[8]} rng vtail vpwr vss comparator",
+        "xref08   vrp08 vrn08 rng vpwr vss reference_bank_0",
+        f"xcmp15   inp15 inn15 ck15 outp15 outn15 rng {trims[15]} vtail vpwr vss comparator_top",
+        *(f"xsr{k:02d}    outp{k:02d} outn{k:02d} t{k:02d} tb{k:02d} vpwr vss sr_latch" for k in UNDER_TEST),
+        *(f"ct{k:02d}     t{k:02d}   vss  {THERMOMETER}" for k in UNDER_TEST),
+        "",
+        ".end",
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"comparators_{'b' if range_b else 'a'}.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+class Comparators(ClockedRun):
+    """Comparators 8 and 15 in one range, one decision in two cycles.
+
+    A decision remembers the previous one by up to a few millivolts, so every
+    decision follows a cycle one LSB below its own level, as in a pass of the
+    whole converter, and its history is the same whatever the search tried
+    before. That cycle also
+    absorbs the kick of a new trim word on the regeneration nodes. Each
+    input changes as soon as the previous cycle has been read, 0.9 ns
+    before its sampling edge.
+    """
+
+    def __init__(self, corner: Corner, range_b: bool, folder: Path | None = None, options: str = "",
+                 max_step: float = MAX_STEP):
+        folder = corner.workdir if folder is None else folder
+        session = Session(write_deck(corner, range_b, folder, options), folder, seed=corner.seed or 1)
+        super().__init__(session, corner.vdd, max_step)
+        self.range_b = range_b
+        self.range_name = "b" if range_b else "a"
+
+        # The nodes of tail_bias are listed from an operating point, so that a
+        # snapshot of the settled level can start the whole converter.
+        session.command("op")
+        self.bias_nodes = [name for name in session.vector_names() if name.startswith("xbias.") and "#" not in name]
+        session.command("destroy all")
+        session.command("save time v(t08) v(t15) v(ck15) v(vtail) "
+                        + " ".join(f"v({node})" for node in self.bias_nodes))
+        self.next_cycle = 0
+        self.cycles_run = 0
+        self.trims = {k: 0 for k in UNDER_TEST}
+        self.levels = {k: 0.0 for k in UNDER_TEST}
+
+    def close(self) -> None:
+        self.session.close()
+
+    def __enter__(self) -> "Comparators":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()
+
+    def start(self) -> None:
+        super().start()
+        self.next_cycle = 0
+
+    # --------------------------------------------------------------------------
+    # Sources
+    # --------------------------------------------------------------------------
+
+    def set_vdd(self, vdd: float) -> None:
+        """Moves every source at the supply level; takes effect at the next start."""
+        self.vdd = vdd
+        self.session.alter("vsupply", "dc", vdd)
+        self.session.alter("vclock", "pulse", clock_pulse(vdd))
+        self.session.alter("vrange", "dc", vdd if self.range_b else 0.0)
+        self._drive_trims()
+
+    def set_trims(self, codes: Mapping[int, int]) -> None:
+        for k, code in codes.items():
+            if k not in UNDER_TEST or not 0 <= code < TRIM_CODES:
+                raise ValueError(f"trim code {code!r} of comparator {k!r} is not a code of comparators {UNDER_TEST}")
+        if any(self.trims[k] != code for k, code in codes.items()):
+            self.trims.update({k: int(code) for k, code in codes.items()})
+            self._drive_trims()
+
+    def _drive_trims(self) -> None:
+        for k in UNDER_TEST:
+            for b in range(TRIM_BITS):
+                self.session.alter(f"vt{k:02d}_{b}", "dc", self.vdd if self.trims[k] >> b & 1 else 0.0)
+
+    def _drive_inputs(self, levels: Mapping[int, float]) -> None:
+        for k, level in levels.items():
+            if self.levels.get(k) != level:
+                self.session.alter(f"vinp{k:02d}", "dc", COMMON_MODE + level / 2000.0)
+                self.session.alter(f"vinn{k:02d}", "dc", COMMON_MODE - level / 2000.0)
+                self.levels[k] = level
+
+    # --------------------------------------------------------------------------
+    # Cycles
+    # --------------------------------------------------------------------------
+
+    def cycle(self, levels: Mapping[int, float]) -> int:
+        """A cycle one LSB below each level in mV, then a cycle at the levels; returns the second."""
+        below = PREVIOUS_BELOW_MV[self.range_name]
+        self._run_cycle({k: level - below for k, level in levels.items()})
+        return self._run_cycle(levels)
+
+    def _run_cycle(self, levels: Mapping[int, float]) -> int:
+        cycle = self.next_cycle
+        change = edge(cycle) - INPUT_LEAD
+        if change > self.time:
+            self.advance(change)
+        self._drive_inputs(levels)
+        self.advance(edge(cycle) + READ_AFTER_EDGE + 0.1e-9)
+        self.next_cycle += 1
+        self.cycles_run += 1
+        return cycle
+
+    def decide(self, levels_mv: Sequence[float]) -> list[bool]:
+        """One decision of comparators 8 and 15, in that order, at their levels in mV."""
+        cycle = self.cycle(dict(zip(UNDER_TEST, levels_mv)))
+        return [self.level_at(f"t{k:02d}", edge(cycle) + READ_AFTER_EDGE) for k in UNDER_TEST]
+
+    def decide_one(self, comparator: int, level_mv: float) -> bool:
+        """One decision of one comparator; the other keeps its level and is not read."""
+        cycle = self.cycle({comparator: level_mv})
+        return self.level_at(f"t{comparator:02d}", edge(cycle) + READ_AFTER_EDGE)
+
+    def set_range(self, range_b: bool) -> None:
+        """Sets rng; takes effect at the next start, from a new operating point."""
+        self.session.alter("vrange", "dc", self.vdd if range_b else 0.0)
+        self.range_b = range_b
+        self.range_name = "b" if range_b else "a"
+
+    def set_temp(self, temp: float) -> None:
+        """Sets the temperature; takes effect at the next start, from a new operating point."""
+        self.session.command(f"option temp={temp:g}")
+
+    def tail_level(self, cycle: int) -> float:
+        """The level line just before the sampling edge of cycle, in V."""
+        return self.volts("vtail", edge(cycle) - 0.1e-9)
+
+    def bias_snapshot(self) -> dict[str, float]:
+        """Every node of tail_bias and the level line before the last sampling edge, in V."""
+        time = edge(self.next_cycle - 1) - 0.1e-9
+        return {node: self.volts(node, time) for node in ["vtail", *self.bias_nodes]}
+
+    def settle(self) -> int:
+        """Starts a new transient from its operating point and runs it until the level line settles."""
+        self.start()
+        return settle_level(lambda: self._run_cycle(self.levels), self.tail_level)
+
+
+# ------------------------------------------------------------------------------
+# Trim curve and decision time
+# ------------------------------------------------------------------------------
+
+RESOLUTION       = 0.25
+FIRST_WINDOW     = 32.0
+CODE_WINDOW      = 1.0
+LIMIT_MV         = 900.0
+WIDENINGS        = 6
+OVERDRIVE_MV     = 0.25
+TRIP_WINDOW      = 8.0
+TRIP_RESOLUTION  = 0.25
+
+
+def trim_curve(bench: Comparators) -> dict[int, list[float]]:
+    """Trip point in mV of comparators 8 and 15 at every trim code.
+
+    Code 0 starts from the nominal trip point with a wide window. Each later
+    code starts from the previous trip point plus the previous step, with a
+    narrow window that the bisection widens where it misses.
+    """
+    nominal = NOMINAL_MV[bench.range_name]
+    curve: dict[int, list[float]] = {k: [] for k in UNDER_TEST}
+    for code in range(TRIM_CODES):
+        bench.set_trims({k: code for k in UNDER_TEST})
+        if code == 0:
+            centres, window = [nominal[k] for k in UNDER_TEST], FIRST_WINDOW
+        else:
+            centres = [curve[k][-1] + (curve[k][-1] - curve[k][-2] if code > 1 else 0.0) for k in UNDER_TEST]
+            window = CODE_WINDOW
+        names = [f"comparator {k} (range {bench.range_name.upper()}, code {code})" for k in UNDER_TEST]
+        found = bisect(bench.decide, centres, window, RESOLUTION, limit_mv=LIMIT_MV, max_widenings=WIDENINGS,
+                       names=names)
+        for k, trip in zip(UNDER_TEST, found.trip_points_mv):
+            curve[k].append(trip)
+    return curve
+
+
+def reach_and_step(curves: Mapping[str, Mapping[int, Sequence[float]]]) -> tuple[float, float]:
+    """Smallest signed reach about the 31/32 midpoint and largest step, over every range and comparator."""
+    reaches, steps = [], []
+    for range_name, by_comparator in curves.items():
+        for k, trips in by_comparator.items():
+            if len(trips) != TRIM_CODES or not all(np.isfinite(trips)):
+                raise ValueError(f"range {range_name.upper()} curve of comparator {k} holds {len(trips)} finite codes, "
+                                 f"expected {TRIM_CODES}")
+            middle = (trips[31] + trips[32]) / 2.0
+            reaches += [trips[TRIM_CODES - 1] - middle, middle - trips[0]]
+            steps += [abs(trips[code + 1] - trips[code]) for code in range(TRIM_CODES - 1)]
+    if not reaches:
+        raise ValueError("no trim curve given")
+    return min(reaches), max(steps)
+
+
+def nearest_code(trips: Sequence[float], target_mv: float) -> int:
+    return min(range(len(trips)), key=lambda code: abs(trips[code] - target_mv))
+
+
+def decision_time(bench: Comparators, comparator: int, trip_mv: float) -> float:
+    """Time from comparator's ck rising to its t rising, 50 % points, at OVERDRIVE_MV above trip_mv."""
+    cycle = bench.cycle({comparator: trip_mv + OVERDRIVE_MV})
+    times = bench.session.vector("time")
+    half = bench.vdd / 2.0
+    clock = crossing(times, bench.session.vector(f"v(ck{comparator:02d})"), half, edge(cycle) - PERIOD / 4, rising=True)
+    if clock is None:
+        raise SimulationError(f"ck{comparator:02d} did not rise near the sampling edge of cycle {cycle}")
+    output = crossing(times, bench.session.vector(f"v(t{comparator:02d})"), half, clock, rising=True)
+    if output is None or output > clock + PERIOD / 2:
+        raise SimulationError(f"t{comparator:02d} did not rise within the high phase at {OVERDRIVE_MV} mV above "
+                              f"its trip point {trip_mv:+.2f} mV; the decision outlasts the high phase")
+    return output - clock
+
+
+# ------------------------------------------------------------------------------
+# Trim word of one comparator
+# ------------------------------------------------------------------------------
+
+TRIM_DIRECTION = +1
+
+
+def trip_point(bench: Comparators, comparator: int, centre_mv: float, window_mv: float, resolution_mv: float) -> float:
+    """Trip point of one comparator at its present trim word, in mV."""
+    found = bisect(lambda levels: [bench.decide_one(comparator, levels[0])], [centre_mv], window_mv, resolution_mv,
+                   limit_mv=LIMIT_MV, max_widenings=WIDENINGS, names=[f"comparator {comparator}"])
+    return found.trip_points_mv[0]
+
+
+def trim_word(bench: Comparators, comparator: int, target_mv: float, window_mv: float,
+              resolution_mv: float) -> tuple[int, float, bool]:
+    """The code that puts comparator's trip point nearest target_mv, that trip point, and whether it is in reach.
+
+    Successive approximation finds the highest code whose trip point lies
+    below the target, and the bisected trip points of that code and the next
+    decide between them.
+    """
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        trial = code | 1 << bit
+        bench.set_trims({comparator: trial})
+        if bench.decide_one(comparator, target_mv) == (TRIM_DIRECTION > 0):
+            code = trial
+    trips = {}
+    for candidate in (code, code + 1):
+        if candidate < TRIM_CODES:
+            bench.set_trims({comparator: candidate})
+            trips[candidate] = trip_point(bench, comparator, target_mv, window_mv, resolution_mv)
+    best = min(trips, key=lambda candidate: abs(trips[candidate] - target_mv))
+    bench.set_trims({comparator: best})
+    return best, trips[best], in_reach(trips, target_mv, resolution_mv)
+
+
+def in_reach(trips: Mapping[int, float], target_mv: float, resolution_mv: float) -> bool:
+    """Whether the nearest of two neighbouring codes lies within half their step of the target.
+
+    The successive approximation decides once at the target, and the
+    bisections are good to half the resolution, so a trip point that lies
+    just past the target counts as reached.
+    """
+    codes = sorted(trips)
+    nearest = min(abs(trip - target_mv) for trip in trips.values())
+    step = abs(trips[codes[-1]] - trips[codes[0]]) if len(codes) == 2 else 0.0
+    return nearest <= step / 2 + resolution_mv
+
+
+# ------------------------------------------------------------------------------
+# Trim bench
+# ------------------------------------------------------------------------------
+
+def trim_range_job(corner: Corner, range_name: str) -> dict:
+    """Trim curves of one range in a session of its own; range B adds the decision time of comparator 15."""
+    folder = corner.workdir / f"range_{range_name}"
+    with Comparators(corner, range_name == "b", folder) as bench:
+        result = {"error": None, "decision": None, "level": None}
+        try:
+            result["settling"] = bench.settle()
+            result["level"] = bench.tail_level(bench.next_cycle - 1)
+            curve = result["curve"] = trim_curve(bench)
+            if range_name == "b":
+                codes = {k: nearest_code(curve[k], NOMINAL_MV["b"][k]) for k in UNDER_TEST}
+                bench.set_trims(codes)
+                result["decision"] = decision_time(bench, 15, curve[15][codes[15]])
+        except (SimulationError, BracketError) as error:
+            result["error"] = str(error)
+        result["cycles"] = bench.cycles_run
+    return result
+
+
+def trim_bench(corner: Corner) -> None:
+    jobs = [(corner, range_name) for range_name in ("a", "b")]
+    results = run_jobs(trim_range_job, jobs, workers=2)
+    curves, failures = {}, []
+    for (_, range_name), (result, cpu) in zip(jobs, results):
+        level = result["level"]
+        print(f"range {range_name.upper()}: {result['cycles']} cycles"
+              + (f", level line settled at {level * 1e3:.2f} mV" if level is not None else "")
+              + f", cpu_s: {cpu:.1f}", flush=True)
+        if result["error"]:
+            failures.append(f"range {range_name.upper()}: {result['error']}")
+            continue
+        curves[range_name] = result["curve"]
+        for k in UNDER_TEST:
+            print(f"curve_{range_name}_{k:02d}_mv: " + " ".join(f"{code}:{trip:.2f}" for code, trip in
+                                                             enumerate(result["curve"][k])), flush=True)
+    print(f"cpu_s: {sum(cpu for _, cpu in results):.1f}", flush=True)
+    if failures:
+        raise SystemExit("the trim bench failed\n" + "\n".join(failures))
+
+    reach, step = reach_and_step(curves)
+    print(f"range_mv = {reach:.4g}", flush=True)
+    print(f"step_mv = {step:.4g}", flush=True)
+    print(f"decision_ns = {results[1][0]['decision'] * 1e9:.4g}", flush=True)
+
+
+def trip_bench(corner: Corner) -> None:
+    """Trip point of comparator 15 after its trim search, range A, against its nominal +175 mV."""
+    with Comparators(corner, False, corner.workdir / "range_a") as bench:
+        bench.settle()
+        target = NOMINAL_MV["a"][15]
+        code, trip, in_reach = trim_word(bench, 15, target, TRIP_WINDOW, TRIP_RESOLUTION)
+        print(f"trim_15: {code}{'' if in_reach else ' (target out of trim reach)'}, trip {trip:.3f} mV, "
+              f"{bench.cycles_run} cycles", flush=True)
+    print(f"error_mv = {abs(trip - target):.4g}", flush=True)
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(prog="python3 -m driflash.comparators")
+    parser.add_argument("bench", choices=["trim", "trip"])
+    arguments = parser.parse_args()
+    {"trim": trim_bench, "trip": trip_bench}[arguments.bench](corner_from_environment())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,32 @@
+# ==============================================================================
+# workers.py  Simulation jobs in parallel worker processes
+# ==============================================================================
+
+from __future__ import annotations
+
+import multiprocessing
+import time
+from typing import Any, Callable, Sequence
+
+MAX_WORKERS = 4
+
+
+def _timed(function: Callable[..., Any], arguments: tuple) -> tuple[Any, float]:
+    start = time.process_time()
+    result = function(*arguments)
+    return result, time.process_time() - start
+
+
+def run_jobs(function: Callable[..., Any], jobs: Sequence[tuple],
+             workers: int = MAX_WORKERS) -> list[tuple[Any, float]]:
+    """Runs function(*job) for every job, each in a fresh process; returns (result, CPU seconds) in job order.
+
+    Every job gets a process of its own, because libngspice holds one
+    simulator a process and d_cosim cannot start Icarus twice in one.
+    """
+    if not jobs:
+        return []
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(min(workers, MAX_WORKERS, len(jobs)), maxtasksperchild=1) as pool:
+        pending = [pool.apply_async(_timed, (function, tuple(job))) for job in jobs]
+        return [result.get() for result in pending]

@@ -1,0 +1,26 @@
+# ==============================================================================
+# test_workers.py  Jobs in parallel worker processes
+# ==============================================================================
+
+import pytest
+
+from driflash.scale import scale_errors
+from driflash.workers import run_jobs
+
+
+def test_results_come_back_in_job_order():
+    jobs = [({(27.0, 1.8): 100.0, (85.0, 1.8): 100.0 + step},) for step in (5.0, -3.0, 1.0)]
+
+    results = run_jobs(scale_errors, jobs, workers=2)
+
+    assert [result[85.0, 1.8] for result, _ in results] == pytest.approx([5.0, -3.0, 1.0])
+    assert all(cpu >= 0.0 for _, cpu in results)
+
+
+def test_a_failing_job_fails_the_run():
+    with pytest.raises(ValueError, match="27 C and 1.8 V is missing"):
+        run_jobs(scale_errors, [({(85.0, 1.8): 1.0},)], workers=1)
+
+
+def test_no_jobs():
+    assert run_jobs(scale_errors, []) == []

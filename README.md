@@ -2,46 +2,67 @@
 
 driflash is a 4-bit, 200 MS/s flash ADC hard macro on SKY130 for the I/Q baseband of a wideband
 receiver. Fifteen StrongARM comparators sample the differential input directly. Each takes its trip
-point from unequal MIM capacitors on the source nodes of its input pair, and its offset is trimmed by a
-6-bit bank of nfet gate capacitors on its regeneration nodes. A NAND SR latch holds each decision, and
-a synthesized encoder turns the thermometer code into a registered 4-bit code. The pin rng selects a
-400 mVpp range (A, LSB 25 mV) or an 800 mVpp range (B, LSB 50 mV). The supply is 1.71 to 1.89 V.
+point from unequal MIM capacitors on the source nodes of its lvt input pair, and its offset is trimmed
+by a 6-bit bank of nfet gate capacitors on its regeneration nodes. The comparators' tail current
+sources sit at one level from tail_bias, a bandgap-type reference that rises with supply and
+temperature just enough to hold every trip point over -40 to 85 C and 1.71 to 1.89 V. A NAND SR latch
+holds each decision, and a synthesized encoder turns the thermometer code into a registered 4-bit
+code. The pin rng selects a 400 mVpp range (A, LSB 25 mV) or an 800 mVpp range (B, LSB 50 mV).
 
 ```
  vinp,vinn ──┬──────────┬─── ... ──┐          100 ohm source, 0.9 V common mode
           [cmp 1]    [cmp 2] ... [cmp 15]  <── trim01..trim15[5:0], rng
-   reference_bank_7 (swapped) ... reference_bank_7          cmp 15 is comparator_top
+   reference_bank_7 (swapped) ... reference_bank_7          cmp 15 is comparator_top (drawn)
           [sr 1]     [sr 2] ...  [sr 15]   NAND SR latches with input buffers
              └──── t[15:1] thermometer ──┘
-   [encoder: register on ckb, 1-of-N, quasi-Gray ROM, Gray to binary, register on ckb] ──> code[3:0]
- clk ──> [clock_tree] ──> ck to the 15 comparators, ckb to the encoder
+   [encoder: register on cke, 1-of-N, quasi-Gray ROM, Gray to binary, register on cke] ──> code[3:0]
+ clk ──> [clock_tree] ──> ck to the 15 comparators, cke (two stages ahead of ck) to the encoder
+ rng ──> [tail_bias] ──> vtail to the 30 tail current sources (0.80 V in range A, 0.74 V in range B)
 ```
+
+The code of the sample taken at clock edge n is valid from just after edge n+2 to just after edge n+3.
+After power-up the tail level settles within 20 us (startup bench). After a change of rng it follows
+the line's time constant of about 240 ns, so a host waits about 2 us, an estimate from that time
+constant, before it uses the codes.
 
 ## 1. Results
 
-The table below gives the figures of the first converter at the typical corner (tt, 1.8 V, 27 C).
-Every figure is from the schematic with wire-load estimates, from the whole run of `signoff run
-signoff/driflash.toml` that `.ci/run` made on a clean clone, whose tt runs match those of `signoff sim signoff/driflash.toml BENCH --corner
-tt`. The rows not met at the other corners and the rows that have no bench yet are listed in
-signoff/pending.
+The table below gives every row of the specification that has a bench, at the three corners of the
+check, schematic unless the Source column says otherwise. The tt figures, the mismatch figures and the
+trim, noise, startup, stability and power figures come from `signoff sim signoff/driflash.toml BENCH
+--corner CORNER` runs of this version. The ramp and linearity figures at ss_cold and ff_hot come from
+a whole `.ci/run` on a clean clone of the change before its last three fixes, which does not touch
+those benches' circuits (doc/design_notes.rst, section 13). Rows not met, and rows whose bench is not
+built yet, are listed in signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed
+off, and this version is not.
 
-| Row | Figure | Limit | Source |
-|---|---|---|---|
-| ramp_typical_a | 0 samples miscoded (128 ramp and 16 alternating samples) | 0 | schematic, ramp bench |
-| ramp_typical_b | 0 samples miscoded (128 ramp and 16 alternating samples) | 0 | schematic, ramp bench |
-| dnl_a | 0.12 LSB | at most 0.5 LSB | schematic, linearity bench |
-| dnl_b | 0.035 LSB | at most 0.5 LSB | schematic, linearity bench |
-| trim_range | 52.1 mV | at least 50 mV | schematic, trim bench |
-| trim_step | 3.65 mV | at most 6 mV | schematic, trim bench |
-| noise | 0.98 mV rms, estimate from .noise at 85 C | at most 1.5 mV rms | schematic, noise bench |
-| kickback | 0.10 LSB (100 against 10 ohm source, and after +FS against -FS) | at most 0.1 LSB | schematic, kickback bench |
-| power | 3.36 mW (range B, the worse) | at most 5 mW | schematic, power bench |
+| Row | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|
+| ramp_typical_a, ramp_a (samples miscoded) | 0 | 4 | 0 | 0 | schematic, ramp bench |
+| ramp_typical_b, ramp_b (samples miscoded) | 0 | 0 | 0 | 0 | schematic, ramp bench |
+| dnl_a (LSB) | 0.17 | 0.398 | 0.188 | at most 0.5 | schematic, linearity bench |
+| dnl_b (LSB) | 0.105 | 0.219 | 0.309 | at most 0.5 | schematic, linearity bench |
+| trim_range (mV) | 91.03 | 61.41 | 114.8 | at least 50 | schematic, trim bench |
+| trim_step (mV) | 5.25 | 6.00 | 5.75 | at most 6 | schematic, trim bench |
+| noise at 85 C (mV rms, estimate from .noise with the level's share) | 0.77 | 0.997 | 0.64 | at most 1.5 | schematic, noise bench |
+| kickback (LSB) | 0.36 | not run | not run | at most 0.1 | schematic, kickback bench |
+| power (mW, range B, the worse) | 3.41 | | | at most 5 | schematic, power bench |
+| trimmed_trip of comparator_top (mV) | 30.1 | 40.6 | 22.6 | at most 4 | extracted, trip bench |
 
-The eight mismatch samples at tt gave a residual trip-point error of at most 1.9 mV, a range-A DNL of
-at most 0.12 LSB and a range-B DNL of at most 0.155 LSB, all schematic. At ss_cold and ff_hot the trip
-points scale by -27 % and +19 %, and the ramp, range-B DNL and trim reach at ss_cold and the kickback
-at ff_hot miss their limits (doc/design_notes.rst, section 6). The whole run ends SIGNOFF OPEN, so the
-converter is not signed off.
+The eight mismatch samples at tt (linearity bench, schematic) gave a range-A DNL of at most 0.42 LSB
+and a range-B DNL of at most 0.18 LSB, both met, but a residual trip-point error of 1.6 to 8.1 mV
+against 4 mV: samples 1, 2 and 8 miss with 4.6, 6.1 and 8.1 mV. The first converter met that row, so
+this is a regression of the lvt comparator, whose offsets before trim reach -25.6 mV (sample 8). It
+is listed in signoff/pending.
+
+The tail level's own rows (startup, stability) are met at every corner: the level settles within 20.6 us
+of a supply ramp with no failure to start, draws at most 58 uA, holds 67 deg of phase margin or more,
+carries at most 0.35 mV rms of noise and departs by at most 0.94 mV from its intended temperature
+slope. With the transistor tail level, comparator 15 holds its trip point within -1.2 to +1.9 % in range
+A and -2.0 to +1.3 % in range B over -40 to 85 C and 1.71 to 1.89 V at tt, ss and ff (trim code 32,
+schematic scan, doc/design_notes.rst, section 7.8). The comparator decides at 0.25 mV overdrive in
+range B in 2.33 ns at ss_cold including the SR latch's set, 0.13 ns over its 2.2 ns budget.
+
 
 ## 2. Setting up and running
 
@@ -58,16 +79,27 @@ and this passes the tests, the unit tests and then `signoff run` on each configu
 
     make check
 
-Both install the Python packages in requirements.txt and build the encoder first.
+Both install the Python packages in requirements.txt and build the encoder first, and `make check`
+builds the layout of comparator_top with Magic. These targets run outside CI and record their results
+in doc/design_notes.rst:
+
+| Target | Runs |
+|---|---|
+| make scale | comparator 15 alone at tt, ss and ff, trimmed at 27 C and 1.8 V, then at nine supply and temperature points in both ranges |
+| make crossings | the noise, stability, startup and trim benches at ss, -40 C, 1.89 V and ff, 85 C, 1.71 V with res and cap opposite the transistors, and the scale there |
+| make trim-drift | the linearity bench on the eight mismatch samples at -40 C, 1.71 V and 85 C, 1.89 V with the trim words of 27 C and 1.8 V |
+| make cycle-time | the CPU time of one converter cycle under several solver settings |
+| make layout-png | the picture of the comparator_top layout in doc/ |
 
 ## 3. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file |
+| layout/ | the Magic script that draws comparator_top, and its picture script |
 | rtl/ | the encoder in SystemVerilog, its synthesis script and its SPICE writers |
-| driflash/ | trim search, bisection, DNL and ramp measurements, and the converter's ngspice runs |
-| benches/ | plain ngspice decks (noise, power) |
+| driflash/ | trim search, bisection, DNL and ramp measurements, the single-comparator and converter runs |
+| benches/ | plain ngspice decks (noise, power, startup, stability) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review and the design notes |
 | tests/ | unit tests, with their inputs in tests/cases/ |
