@@ -87,11 +87,19 @@ xcn5   trimd5 din    trimd5 vss  sky130_fd_pr__nfet_01v8 w=13.44 l=0.15  nf=32 a
 
 .subckt comparator_tail_dummy ck vtail vdd vss
 * Load of one comparator on the level line, for benches that leave the
-* comparator itself out. Drains sit at vdd, as the source nodes do at the
-* rising edge of ck.
-xmtp   vdd    vtail  tsp    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.3   ad=4.640 as=4.640 pd=32.58 ps=32.58
-xmtn   vdd    vtail  tsn    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.3   ad=4.640 as=4.640 pd=32.58 ps=32.58
+* comparator itself out. Each tail discharges a source-node stand-in that a
+* reset device charges to vdd while ck is low, so that a tail stops drawing
+* once its node is empty, as a comparator's tail does. With the drains held
+* at vdd instead, the dummies drew more charge than comparators and the line
+* settled 0.095 mV lower for each comparator they stood for; with these
+* nodes, 0.04 mV (tt, range A, comparator bench against tail level bench).
+xmtp   dsp    vtail  tsp    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.3   ad=4.640 as=4.640 pd=32.58 ps=32.58
+xmtn   dsn    vtail  tsn    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.3   ad=4.640 as=4.640 pd=32.58 ps=32.58
 xmsp   tsp    ck     vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.160 as=1.160 pd=8.58 ps=8.58
 xmsn   tsn    ck     vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.160 as=1.160 pd=8.58 ps=8.58
+xrsp   dsp    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.580 as=0.580 pd=4.58 ps=4.58  $ as the comparator's source-node reset
+xrsn   dsn    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.580 as=0.580 pd=4.58 ps=4.58
+xcsp   dsp    vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 60 fF, the smallest of 5, 7 and 9 um tried gave the closest line
+xcsn   dsn    vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcdec  vtail  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends comparator_tail_dummy

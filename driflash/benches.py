@@ -15,15 +15,22 @@ from pathlib import Path
 
 from driflash import dnl, ramp
 from driflash.clocked import ROOT, Corner, corner_from_environment, trim_condition
-from driflash.comparators import Comparators
+from driflash.level import settled_level, shifted_start
 from driflash.converter import Converter, cosim_messages
 from driflash.search import (COMPARATORS, DEFAULT_TRIM, MID_COMPARATOR, bisect, bisect_trip_points, nominal_trip_points,
                              trim_search)
+from driflash.store import key_of, program_text, shared
 from driflash.workers import run_jobs
 
 LSB_MV          = {"a": 25.0, "b": 50.0}
 TRIM_WINDOW     = 8.0
-CORNER_WINDOW   = 1.0
+CORNER_WINDOW   = {"a": 10.0, "b": 16.0}
+
+# After the trim search a trip point lies between 1.5 mV below its target
+# (the nearest-code test) and one trim step, at most 6 mV, above it, so the
+# bisection at the trim condition takes [target - 2, target + 6] mV.
+TRIMMED_SHIFT   = 2.0
+TRIMMED_WINDOW  = 4.0
 RESOLUTION      = 0.25
 OFFSET_WINDOW   = 16.0
 SOURCE_OHMS     = 50
@@ -48,43 +55,88 @@ def search_trims(converter: Converter, range_name: str) -> tuple[list[int], list
     return found.codes, lines
 
 
+def in_own_process(command: str, corner: Corner, out: Path, range_name: str) -> object:
+    """Runs "python3 -m driflash.benches command" on corner in a process of its own; returns what it wrote to out.
+
+    d_cosim starts Icarus once a process, so every further converter session
+    of a bench runs in a process of its own.
+    """
+    arguments = [sys.executable, "-m", "driflash.benches", command, "--header", str(corner.header),
+                 "--netlist", str(corner.netlist), "--workdir", str(corner.workdir), "--out", str(out),
+                 "--range", range_name, "--temp", f"{corner.temp:g}", "--vdd", f"{corner.vdd:g}"]
+    if corner.seed:
+        arguments += ["--seed", str(corner.seed)]
+    done = subprocess.run(arguments, cwd=ROOT, env=os.environ | {"PYTHONPATH": str(ROOT)})
+    if done.returncode:
+        raise SystemExit(f"{command} failed (exit {done.returncode}); see {corner.workdir}")
+    return json.loads(out.read_text())
+
+
 def held_trims(corner: Corner, range_name: str) -> list[int]:
     """Trim words found at 27 C and 1.8 V at the corner's process, in a process of their own."""
     trim = trim_condition(corner)
-    result = trim.workdir / f"trims_{range_name}.json"
-    command = [sys.executable, "-m", "driflash.benches", "trims", "--header", str(trim.header),
-               "--netlist", str(trim.netlist), "--workdir", str(trim.workdir / f"range_{range_name}"),
-               "--out", str(result), "--range", range_name]
-    if corner.seed:
-        command += ["--seed", str(corner.seed)]
-    done = subprocess.run(command, cwd=ROOT, env=os.environ | {"PYTHONPATH": str(ROOT)})
-    if done.returncode:
-        raise SystemExit(f"the trim search at the trim condition failed (exit {done.returncode}); see {trim.workdir}")
-    return json.loads(result.read_text())
+    folder = trim.workdir / f"range_{range_name}"
+    return in_own_process("trims", replace(trim, workdir=folder), trim.workdir / f"trims_{range_name}.json", range_name)
+
+
+def trims_key(corner: Corner, range_name: str) -> str:
+    """Every input of the trim words of corner's process and sample at the trim condition."""
+    trim = trim_condition(corner)
+    sources = sorted((ROOT / "circuits").glob("*.spice")) + [ROOT / "build/encoder/encoder_cosim.spice",
+                                                             ROOT / "build/encoder/encoder_synth.v"]
+    return key_of([trim.header.read_text(), Path(corner.netlist).read_text(), f"range {range_name}",
+                   *(path.read_text() for path in sources), program_text()])
 
 
 def trims_for(corner: Corner, converter: Converter, range_name: str) -> tuple[list[int], list[str]]:
-    if corner.at_trim_condition:
-        return search_trims(converter, range_name)
-    words = held_trims(corner, range_name)
-    return words, [f"trim_{range_name}: {' '.join(str(code) for code in words)} (held from 27 C and 1.8 V)"]
+    """The trim words of the range at the trim condition, found once for every bench of the corner."""
+    def compute() -> dict:
+        if corner.at_trim_condition:
+            words, lines = search_trims(converter, range_name)
+            return {"codes": words, "lines": lines, "cycles": converter.cycles_run}
+        words = held_trims(corner, range_name)
+        return {"codes": words, "lines": [f"trim_{range_name}: {' '.join(str(code) for code in words)} "
+                                          "(held from 27 C and 1.8 V)"], "cycles": None}
+
+    found, stored = shared("trims", trims_key(corner, range_name), compute)
+    lines = list(found["lines"])
+    if stored:
+        lines.append(f"note: range {range_name.upper()} trim words read from the store, found by another bench "
+                     f"of this corner" + (f" in {found['cycles']} cycles" if found["cycles"] else ""))
+    return [int(code) for code in found["codes"]], lines
 
 
 # ------------------------------------------------------------------------------
 # Benches, one range a process
 # ------------------------------------------------------------------------------
 
-def settled_bias(corner: Corner, range_b: bool) -> dict[str, float]:
-    """tail_bias and its line settled under the clocked tails, from comparators 8 and 15 alone.
+def converter_start(corner: Corner, range_b: bool) -> dict[str, float]:
+    """Node voltages of tail_bias and its line that start a converter session settled.
 
-    The loop of tail_bias takes a few hundred cycles to settle from its
-    operating point under the clocked load, which would cost minutes on the
-    whole converter. The single-comparator bench carries the same load on
-    the line and settles it in a fifth of the time.
+    A nominal run starts from the tail level bench's settled line. A
+    mismatch sample starts from its own operating point, found in a process
+    of its own because d_cosim starts Icarus once a process, moved by the
+    nominal line's shift from its operating point.
     """
-    with Comparators(corner, range_b, corner.workdir / "level") as bench:
-        bench.settle()
-        return bench.bias_snapshot()
+    level = settled_level(corner, range_b)
+    if not corner.seed:
+        return level["settled"]
+    folder = corner.workdir / "operating_point"
+    folder.mkdir(parents=True, exist_ok=True)
+    own = in_own_process("operating-point", replace(corner, workdir=folder), folder / "operating_point.json",
+                         "b" if range_b else "a")
+    return shifted_start(level["settled"], level["operating_point"], own)
+
+
+def converter_operating_point(corner: Corner, range_b: bool) -> dict[str, float]:
+    """The converter's operating point at tail_bias and its line, clock stopped, named as in the level bench."""
+    with Converter(corner, range_b) as converter:
+        converter.session.command("op")
+        prefix = "xadc."
+        return {name[len(prefix):]: float(converter.session.vector(name)[0])
+                for name in converter.session.vector_names()
+                if name.startswith(prefix) and "#" not in name
+                and (name == "xadc.vtail" or name.startswith("xadc.xbias."))}
 
 
 def range_corner(corner: Corner, range_name: str) -> Corner:
@@ -95,7 +147,7 @@ def range_corner(corner: Corner, range_name: str) -> Corner:
 
 def ramp_range(corner: Corner, range_name: str) -> list[str]:
     corner = range_corner(corner, range_name)
-    bias = settled_bias(corner, range_name == "b")
+    bias = converter_start(corner, range_name == "b")
     with cosim_messages(corner.workdir), Converter(corner, range_name == "b", bias=bias) as converter:
         words, lines = trims_for(corner, converter, range_name)
         codes = converter.record(ramp.record_levels_mv(LSB_MV[range_name]), words)
@@ -110,11 +162,14 @@ def ramp_range(corner: Corner, range_name: str) -> list[str]:
 def linearity_range(corner: Corner, range_name: str) -> list[str]:
     corner = range_corner(corner, range_name)
     lsb = LSB_MV[range_name]
-    width = TRIM_WINDOW if corner.at_trim_condition else CORNER_WINDOW * lsb
-    bias = settled_bias(corner, range_name == "b")
+    if corner.at_trim_condition:
+        centres, width = [trip + TRIMMED_SHIFT for trip in nominal_trip_points(lsb)], TRIMMED_WINDOW
+    else:
+        centres, width = nominal_trip_points(lsb), CORNER_WINDOW[range_name]
+    bias = converter_start(corner, range_name == "b")
     with cosim_messages(corner.workdir), Converter(corner, range_name == "b", bias=bias) as converter:
         words, lines = trims_for(corner, converter, range_name)
-        found = bisect_trip_points(converter, nominal_trip_points(lsb), width, RESOLUTION,
+        found = bisect_trip_points(converter, centres, width, RESOLUTION,
                                    limit_mv=10 * lsb, trims=words)
         figures = dnl.linearity(found.trip_points_mv, lsb)
         lines.append(f"trips_{range_name}_mv: {' '.join(f'{trip:.2f}' for trip in found.trip_points_mv)}")
@@ -146,7 +201,7 @@ def kickback_range(corner: Corner, range_name: str) -> list[str]:
     corner = range_corner(corner, range_name)
     lsb = LSB_MV["a"]
     full_scale = 8 * lsb
-    bias = settled_bias(corner, False)
+    bias = converter_start(corner, False)
     with cosim_messages(corner.workdir), Converter(corner, False, bias=bias) as converter:
         trims, lines = trims_for(corner, converter, "a")
         trips = {}
@@ -187,15 +242,28 @@ def run_bench(name: str, corner: Corner) -> None:
     print(f"cpu_s: {time.process_time() - start + sum(cpu for _, cpu in results):.1f}", flush=True)
 
 
-def trims_command(arguments: argparse.Namespace) -> None:
-    corner = Corner("trim", "", 1.8, 27.0, arguments.seed, Path(arguments.header), Path(arguments.netlist),
-                    Path(arguments.workdir))
+def own_process_corner(arguments: argparse.Namespace) -> Corner:
+    corner = Corner(f"{arguments.bench}", "", arguments.vdd, arguments.temp, arguments.seed, Path(arguments.header),
+                    Path(arguments.netlist), Path(arguments.workdir))
     corner.workdir.mkdir(parents=True, exist_ok=True)
-    bias = settled_bias(corner, arguments.range == "b")
+    return corner
+
+
+def trims_command(arguments: argparse.Namespace) -> None:
+    corner = own_process_corner(arguments)
+    bias = converter_start(corner, arguments.range == "b")
     with cosim_messages(corner.workdir), Converter(corner, arguments.range == "b", bias=bias) as converter:
         words, lines = search_trims(converter, arguments.range)
+        lines.append(f"range {arguments.range.upper()} trim search cycles: {converter.cycles_run}")
     print("\n".join(lines), flush=True)
     Path(arguments.out).write_text(json.dumps(words))
+
+
+def operating_point_command(arguments: argparse.Namespace) -> None:
+    corner = own_process_corner(arguments)
+    with cosim_messages(corner.workdir):
+        found = converter_operating_point(corner, arguments.range == "b")
+    Path(arguments.out).write_text(json.dumps(found))
 
 
 def main() -> None:
@@ -203,19 +271,24 @@ def main() -> None:
     commands = parser.add_subparsers(dest="bench", required=True)
     for name in BENCHES:
         commands.add_parser(name)
-    trims = commands.add_parser("trims")
-    trims.add_argument("--header", required=True)
-    trims.add_argument("--netlist", required=True)
-    trims.add_argument("--workdir", required=True)
-    trims.add_argument("--out", required=True)
-    trims.add_argument("--seed", type=int)
-    trims.add_argument("--range", default="a", choices=["a", "b"])
+    for name in ("trims", "operating-point"):
+        own = commands.add_parser(name)
+        own.add_argument("--header", required=True)
+        own.add_argument("--netlist", required=True)
+        own.add_argument("--workdir", required=True)
+        own.add_argument("--out", required=True)
+        own.add_argument("--temp", type=float, required=True)
+        own.add_argument("--vdd", type=float, required=True)
+        own.add_argument("--seed", type=int)
+        own.add_argument("--range", required=True, choices=["a", "b"])
     arguments = parser.parse_args()
 
     if arguments.bench == "trims":
         trims_command(arguments)
-        return
-    run_bench(arguments.bench, corner_from_environment())
+    elif arguments.bench == "operating-point":
+        operating_point_command(arguments)
+    else:
+        run_bench(arguments.bench, corner_from_environment())
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable, Sequence
+from typing import Callable, Mapping, Sequence
 
 import numpy as np
 
@@ -157,6 +157,23 @@ def deck_preamble(title: str, corner: Corner, includes: Sequence[Path], options:
     return lines
 
 
+def initial_lines(start: Mapping[str, float] | None, instance: str) -> list[str]:
+    """.ic lines that start tail_bias and its line at the given node voltages.
+
+    The names are those of the tail level bench (vtail, xbias.*), placed
+    under instance ("" for a bench that holds tail_bias itself). .ic lines
+    draw no random numbers, so they leave a mismatch sample alone.
+    """
+    if not start:
+        return []
+    prefix = f"{instance}." if instance else ""
+    names = list(start)
+    lines = ["* settled level line and tail_bias, from the tail level bench"]
+    for i in range(0, len(names), 4):
+        lines.append(".ic " + " ".join(f"v({prefix}{name})={start[name]:.6f}" for name in names[i:i + 4]))
+    return lines + [""]
+
+
 # ------------------------------------------------------------------------------
 # Continued transient
 # ------------------------------------------------------------------------------
@@ -185,6 +202,18 @@ class ClockedRun:
         self.max_step = max_step
         self.time = 0.0
         self.started = False
+        self.saved: list[str] = []
+
+    def save(self, vectors: Sequence[str]) -> None:
+        """Keeps only these vectors of every transient that starts from now on.
+
+        Each pause first deletes the stops before it, and ngspice's delete all
+        drops the save list as well, so the list is given again just before
+        every transient starts. Without it every node is kept, which held a
+        whole-converter session at about 1.6 GB.
+        """
+        self.saved = list(vectors)
+        self.session.command("save " + " ".join(self.saved))
 
     def start(self) -> None:
         """Drops the running transient, so that the next pause begins a new one from its operating point."""
@@ -201,6 +230,8 @@ class ClockedRun:
         if self.started:
             self.session.command("resume")
         else:
+            if self.saved:
+                self.session.command("save " + " ".join(self.saved))
             self.session.command(f"tran {self.max_step:.3e} {RUN_END:.3e} 0 {self.max_step:.3e}")
             self.started = True
         reached = self.session.vector("time")[-1]

@@ -11,7 +11,9 @@ from typing import Mapping, Sequence
 import numpy as np
 
 from driflash.clocked import (COMMON_MODE, INPUT_LEAD, MAX_STEP, PERIOD, ROOT, SOURCE_OHMS, ClockedRun, Corner,
-                              clock_pulse, corner_from_environment, crossing, deck_preamble, edge, settle_level)
+                              clock_pulse, corner_from_environment, crossing, deck_preamble, edge, initial_lines,
+                              settle_level)
+from driflash.level import settled_level
 from driflash.ngspice import Session, SimulationError
 from driflash.search import COMPARATORS, TRIM_BITS, TRIM_CODES, BracketError, bisect
 from driflash.workers import run_jobs
@@ -33,8 +35,13 @@ THERMOMETER       = "7f"
 # Deck
 # ------------------------------------------------------------------------------
 
-def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, options: str = "") -> Path:
-    """Comparators 8 and 15 with the clock tree, SR latches, tail_bias and 13 tail dummies."""
+def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, options: str = "",
+               start: Mapping[str, float] | None = None) -> Path:
+    """Comparators 8 and 15 with the clock tree, SR latches, tail_bias and 13 tail dummies.
+
+    start holds node voltages of tail_bias and its line (as named in the
+    tail level bench), which start the run through .ic lines.
+    """
     folder = corner.workdir if folder is None else folder
     includes = [ROOT / "circuits" / name for name in
                 ("comparator_top.spice", "sr_latch.spice", "clock_tree.spice", "tail_bias.spice")]
@@ -77,6 +84,7 @@ def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, option
         *(f"xsr{k:02d}    outp{k:02d} outn{k:02d} t{k:02d} tb{k:02d} vpwr vss sr_latch" for k in UNDER_TEST),
         *(f"ct{k:02d}     t{k:02d}   vss  {THERMOMETER}" for k in UNDER_TEST),
         "",
+        *initial_lines(start, ""),
         ".end",
     ]
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,20 +110,14 @@ class Comparators(ClockedRun):
     """
 
     def __init__(self, corner: Corner, range_b: bool, folder: Path | None = None, options: str = "",
-                 max_step: float = MAX_STEP):
+                 max_step: float = MAX_STEP, start: Mapping[str, float] | None = None):
         folder = corner.workdir if folder is None else folder
-        session = Session(write_deck(corner, range_b, folder, options), folder, seed=corner.seed or 1)
+        session = Session(write_deck(corner, range_b, folder, options, start), folder, seed=corner.seed or 1)
         super().__init__(session, corner.vdd, max_step)
         self.range_b = range_b
         self.range_name = "b" if range_b else "a"
 
-        # The nodes of tail_bias are listed from an operating point, so that a
-        # snapshot of the settled level can start the whole converter.
-        session.command("op")
-        self.bias_nodes = [name for name in session.vector_names() if name.startswith("xbias.") and "#" not in name]
-        session.command("destroy all")
-        session.command("save time v(t08) v(t15) v(ck15) v(vtail) "
-                        + " ".join(f"v({node})" for node in self.bias_nodes))
+        self.save(["time", "v(t08)", "v(t15)", "v(ck15)", "v(vtail)"])
         self.next_cycle = 0
         self.cycles_run = 0
         self.trims = {k: 0 for k in UNDER_TEST}
@@ -211,11 +213,6 @@ class Comparators(ClockedRun):
         """The level line just before the sampling edge of cycle, in V."""
         return self.volts("vtail", edge(cycle) - 0.1e-9)
 
-    def bias_snapshot(self) -> dict[str, float]:
-        """Every node of tail_bias and the level line before the last sampling edge, in V."""
-        time = edge(self.next_cycle - 1) - 0.1e-9
-        return {node: self.volts(node, time) for node in ["vtail", *self.bias_nodes]}
-
     def settle(self) -> int:
         """Starts a new transient from its operating point and runs it until the level line settles."""
         self.start()
@@ -228,7 +225,7 @@ class Comparators(ClockedRun):
 
 RESOLUTION       = 0.25
 FIRST_WINDOW     = 32.0
-CODE_WINDOW      = 1.0
+CODE_WINDOW      = 0.5
 LIMIT_MV         = 900.0
 WIDENINGS        = 6
 OVERDRIVE_MV     = 0.25
@@ -353,7 +350,8 @@ def in_reach(trips: Mapping[int, float], target_mv: float, resolution_mv: float)
 def trim_range_job(corner: Corner, range_name: str) -> dict:
     """Trim curves of one range in a session of its own; range B adds the decision time of comparator 15."""
     folder = corner.workdir / f"range_{range_name}"
-    with Comparators(corner, range_name == "b", folder) as bench:
+    start = settled_level(corner, range_name == "b")["settled"]
+    with Comparators(corner, range_name == "b", folder, start=start) as bench:
         result = {"error": None, "decision": None, "level": None}
         try:
             result["settling"] = bench.settle()
@@ -397,7 +395,8 @@ def trim_bench(corner: Corner) -> None:
 
 def trip_bench(corner: Corner) -> None:
     """Trip point of comparator 15 after its trim search, range A, against its nominal +175 mV."""
-    with Comparators(corner, False, corner.workdir / "range_a") as bench:
+    start = settled_level(corner, False)["settled"]
+    with Comparators(corner, False, corner.workdir / "range_a", start=start) as bench:
         bench.settle()
         target = NOMINAL_MV["a"][15]
         code, trip, in_reach = trim_word(bench, 15, target, TRIP_WINDOW, TRIP_RESOLUTION)

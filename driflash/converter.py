@@ -12,7 +12,7 @@ from pathlib import Path
 from typing import Mapping, Sequence
 
 from driflash.clocked import (COMMON_MODE, INPUT_LEAD, PERIOD, ROOT, SOURCE_OHMS, ClockedRun, Corner,
-                              deck_preamble, edge)
+                              deck_preamble, edge, initial_lines)
 from driflash.ngspice import Session, SimulationError
 from driflash.ramp import UNKNOWN
 from driflash.search import COMPARATORS, per_comparator_mv, trim_words
@@ -73,7 +73,7 @@ def write_deck(corner: Corner, encoder: str = "cosim", options: str = "",
         "* trim words",
         *(f"vt{pin[4:]}  {pin}  0  0" for pin in pins),
         "",
-        *initial_lines(bias),
+        *initial_lines(bias, "xadc"),
         "* converter",
         "xadc vinp vinn clk rng rst_n",
         *(f"+ {' '.join(pins[i:i + 6])}" for i in range(0, len(pins), 6)),
@@ -84,16 +84,6 @@ def write_deck(corner: Corner, encoder: str = "cosim", options: str = "",
     deck = corner.workdir / f"converter_{encoder}.cir"
     deck.write_text("\n".join(lines) + "\n")
     return deck
-
-
-def initial_lines(bias: Mapping[str, float] | None) -> list[str]:
-    if not bias:
-        return []
-    lines = ["* settled level line and tail_bias, from the single-comparator bench"]
-    names = list(bias)
-    for i in range(0, len(names), 4):
-        lines.append(".ic " + " ".join(f"v(xadc.{name})={bias[name]:.6f}" for name in names[i:i + 4]))
-    return lines + [""]
 
 
 # ------------------------------------------------------------------------------
@@ -179,8 +169,8 @@ class Converter(ClockedRun):
         super().__init__(Session(deck, corner.workdir, seed=corner.seed or 1), corner.vdd, MAX_STEP)
         self.corner = corner
         self.range_b = range_b
-        self.session.command("save time " + " ".join(f"v(xadc.t{k})" for k in range(1, COMPARATORS + 1))
-                             + " v(code0) v(code1) v(code2) v(code3) v(xadc.vtail)")
+        self.save(["time", *(f"v(xadc.t{k})" for k in range(1, COMPARATORS + 1)),
+                   "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(xadc.vtail)"])
         self.session.alter("vrange", "dc", self.vdd if range_b else 0.0)
         self.next_cycle = 0
         self.passes = 0
