@@ -125,12 +125,16 @@ def converter_start(corner: Corner, range_b: bool) -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
     own = in_own_process("operating-point", replace(corner, workdir=folder), folder / "operating_point.json",
                          "b" if range_b else "a")
+    print(f"note: range {'B' if range_b else 'A'} starts from its own operating point, line "
+          f"{own['vtail'] * 1e3:.3f} mV against {level['operating_point']['vtail'] * 1e3:.3f} mV nominal", flush=True)
     return shifted_start(level["settled"], level["operating_point"], own)
 
 
 def converter_operating_point(corner: Corner, range_b: bool) -> dict[str, float]:
     """The converter's operating point at tail_bias and its line, clock stopped, named as in the level bench."""
     with Converter(corner, range_b) as converter:
+        # ngspice's delete all drops the save list, so the operating point keeps every node.
+        converter.session.command("delete all")
         converter.session.command("op")
         prefix = "xadc."
         return {name[len(prefix):]: float(converter.session.vector(name)[0])

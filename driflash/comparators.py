@@ -194,6 +194,11 @@ class Comparators(ClockedRun):
         cycle = self.cycle(dict(zip(UNDER_TEST, levels_mv)))
         return [self.level_at(f"t{k:02d}", edge(cycle) + READ_AFTER_EDGE) for k in UNDER_TEST]
 
+    def decide_in_one_cycle(self, levels_mv: Sequence[float]) -> list[bool]:
+        """As decide, without the cycle one LSB below: the previous decision is the last one asked for."""
+        cycle = self._run_cycle(dict(zip(UNDER_TEST, levels_mv)))
+        return [self.level_at(f"t{k:02d}", edge(cycle) + READ_AFTER_EDGE) for k in UNDER_TEST]
+
     def decide_one(self, comparator: int, level_mv: float) -> bool:
         """One decision of one comparator; the other keeps its level and is not read."""
         cycle = self.cycle({comparator: level_mv})
@@ -239,6 +244,13 @@ def trim_curve(bench: Comparators) -> dict[int, list[float]]:
     Code 0 starts from the nominal trip point with a wide window. Each later
     code starts from the previous trip point plus the previous step, with a
     narrow window that the bisection widens where it misses.
+
+    Each trial is one cycle. Within a bisection the previous trial lies
+    within a millivolt or so of the next, and on comparators 8 and 15 at tt
+    (range A, codes 29 to 37) one-cycle trials gave the trip points of
+    two-cycle trials to within one resolution step. A previous cycle 160 mV
+    away moved the trip point by 3.2 mV, so absolute trip points (the trip
+    bench) keep the cycle one LSB below.
     """
     nominal = NOMINAL_MV[bench.range_name]
     curve: dict[int, list[float]] = {k: [] for k in UNDER_TEST}
@@ -250,8 +262,8 @@ def trim_curve(bench: Comparators) -> dict[int, list[float]]:
             centres = [curve[k][-1] + (curve[k][-1] - curve[k][-2] if code > 1 else 0.0) for k in UNDER_TEST]
             window = CODE_WINDOW
         names = [f"comparator {k} (range {bench.range_name.upper()}, code {code})" for k in UNDER_TEST]
-        found = bisect(bench.decide, centres, window, RESOLUTION, limit_mv=LIMIT_MV, max_widenings=WIDENINGS,
-                       names=names)
+        found = bisect(bench.decide_in_one_cycle, centres, window, RESOLUTION, limit_mv=LIMIT_MV,
+                       max_widenings=WIDENINGS, names=names)
         for k, trip in zip(UNDER_TEST, found.trip_points_mv):
             curve[k].append(trip)
     return curve

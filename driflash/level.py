@@ -43,7 +43,12 @@ READ_AFTER_EDGE = 4.1e-9
 # ------------------------------------------------------------------------------
 
 def nominal_header(text: str) -> str:
-    """A mismatch header turned into the nominal header of its process: switch off, seed 1."""
+    """A mismatch header turned into the nominal header of its process: switch off, seed 1, no comments.
+
+    The comment lines name the corner or sample, so two headers of the same
+    models would otherwise differ.
+    """
+    text = "".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith("*"))
     text, switches = re.subn(r"(?im)^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+", r"\g<1>0", text)
     text, seeds = re.subn(r"(?im)^(\.option\s+(?:.*\s)?seed\s*=\s*)\d+", r"\g<1>1", text)
     if switches != 1 or seeds != 1:

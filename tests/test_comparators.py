@@ -103,3 +103,48 @@ def test_target_in_reach():
     assert not in_reach({0: 190.0, 1: 194.0}, 175.0, 0.25)
     assert not in_reach({63: 160.0}, 175.0, 0.25)
     assert in_reach({63: 174.9}, 175.0, 0.25)
+
+
+class _LinearBench:
+    """Comparators whose trip point is base + step x code, with a kink at the 31 to 32 carry."""
+
+    range_name = "a"
+
+    def __init__(self, carry_mv: float = 0.0):
+        self.codes = {8: 0, 15: 0}
+        self.carry_mv = carry_mv
+        self.calls = 0
+
+    def trip(self, k: int) -> float:
+        code = self.codes[k]
+        return {8: -130.0, 15: 45.0}[k] + 4.2 * code + (self.carry_mv if code >= 32 else 0.0)
+
+    def set_trims(self, codes):
+        self.codes.update(codes)
+
+    def decide_in_one_cycle(self, levels):
+        self.calls += 1
+        return [level > self.trip(k) for k, level in zip((8, 15), levels)]
+
+
+def test_trim_curve_finds_every_code_in_one_cycle_trials():
+    from driflash.comparators import trim_curve
+
+    bench = _LinearBench()
+    curve = trim_curve(bench)
+
+    for k in (8, 15):
+        assert len(curve[k]) == 64
+        assert curve[k][0] == pytest.approx(bench.trip(k) - 4.2 * bench.codes[k], abs=0.25)
+        steps = np.diff(curve[k])
+        assert np.all(np.abs(steps - 4.2) <= 0.25 + 1e-9)
+    assert bench.calls < 64 * 5
+
+
+def test_trim_curve_follows_a_step_that_falls_at_a_carry():
+    from driflash.comparators import reach_and_step, trim_curve
+
+    curve = trim_curve(_LinearBench(carry_mv=-30.0))
+
+    assert curve[15][32] - curve[15][31] == pytest.approx(4.2 - 30.0, abs=0.5)
+    assert reach_and_step({"a": curve})[1] == pytest.approx(25.8, abs=0.5)

@@ -23,12 +23,14 @@ def test_a_sample_header_becomes_the_nominal_header_of_its_process():
     assert ".param MC_MM_SWITCH=0" in text
     assert ".option seed=1 klu" in text
     assert ".param MC_PR_SWITCH=0" in text and ".temp 27" in text
+    assert "*" not in text
 
 
-def test_a_nominal_header_stays_as_it_is():
-    nominal = SAMPLE.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0").replace("seed=7", "seed=1")
+def test_a_sample_and_its_nominal_corner_give_one_header():
+    nominal = SAMPLE.replace("* tt\n", "* tt sample 3\n").replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0")
 
-    assert nominal_header(nominal) == nominal
+    assert nominal_header(nominal) == nominal_header(SAMPLE)
+    assert nominal_header(SAMPLE.replace(".temp 27", ".temp 85")) != nominal_header(SAMPLE)
 
 
 def test_a_header_without_the_switch_or_seed_fails():
