@@ -29,11 +29,13 @@ xmpn   outn   outp   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29
 
 * resets, conducting while ck is low
 * The source-node resets charge the reference capacitors back to VDD in every
-* reset phase, which removes any memory of the last sample.
+* reset phase, which removes any memory of the last sample. The regeneration
+* nodes carry the trim banks, and at 0.5 um their resets left the trip point
+* 0.76 to 1.0 mV higher after a decision that tripped, at ss_cold.
 xrop   outp   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xron   outn   ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrdp   dip    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrdn   din    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdp   dip    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58  $ 0.5 um left dip 1 mV per decision at ss_cold
+xrdn   din    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
 xrsp   vrp    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.580 as=0.580 pd=4.58 ps=4.58
 xrsn   vrn    ck     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.580 as=0.580 pd=4.58 ps=4.58
 

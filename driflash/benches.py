@@ -26,10 +26,17 @@ LSB_MV          = {"a": 25.0, "b": 50.0}
 TRIM_WINDOW     = 8.0
 CORNER_WINDOW   = {"a": 10.0, "b": 16.0}
 
-# After the trim search a trip point lies between 1.5 mV below its target
-# (the nearest-code test) and one trim step, at most 6 mV, above it, so the
-# bisection at the trim condition takes [target - 2, target + 6] mV.
-TRIMMED_SHIFT   = 2.0
+# The nearest-code test of the trim search decides between the highest code
+# below the target and the next at HALF_STEP below the target. The lvt
+# comparator's trim steps are 4.2 to 6 mV, so half of a middle step keeps the
+# chosen code within about half a step; 1.5 mV, half of the first
+# comparator's step, let a trip point end up to 4.5 mV above its target.
+HALF_STEP_MV    = 2.5
+
+# After the trim search a trip point lies between HALF_STEP below its target
+# and one trim step less HALF_STEP above it, so the bisection at the trim
+# condition takes [target - 3, target + 5] mV.
+TRIMMED_SHIFT   = 1.0
 TRIMMED_WINDOW  = 4.0
 RESOLUTION      = 0.25
 OFFSET_WINDOW   = 16.0
@@ -49,7 +56,7 @@ def figure(name: str, value: float) -> str:
 
 def search_trims(converter: Converter, range_name: str) -> tuple[list[int], list[str]]:
     """Trim words of the converter's range, found on the converter as loaded, and the lines to print."""
-    found = trim_search(converter, LSB_MV[range_name], direction=+1)
+    found = trim_search(converter, LSB_MV[range_name], direction=+1, half_step_mv=HALF_STEP_MV)
     lines = [f"note: range {range_name.upper()}: {message}" for message in found.messages]
     lines.append(f"trim_{range_name}: {' '.join(str(code) for code in found.codes)}")
     return found.codes, lines

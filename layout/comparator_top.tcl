@@ -467,7 +467,7 @@ proc core_half {side} {
     set v     [expr {$p ? "vbp" : "vbn"}]
     return [list \
         {ntap} \
-        [list mos xrd$side     $pfet 0.5  0.15 1 ck    [list vdd $d]] \
+        [list mos xrd$side     $pfet 1    0.15 1 ck    [list vdd $d]] \
         [list mos xro$side     $pfet 0.5  0.15 1 ck    [list vdd $o]] \
         [list mos xmpp_$half   $pfet 0.5  0.15 1 outn  {vdd outp}] \
         [list mos xmpn_$half   $pfet 0.5  0.15 1 outp  {vdd outn}] \
