@@ -687,3 +687,259 @@ rose from 790.8 to 792.5 mV during the record, which moves comparator trip point
 the 100 ps step scatters them by about 1 mV (section 12). The line starts from the single-comparator
 bench's settled state, where it sits about 1.5 mV lower than under the 15 comparators of the whole
 converter. ramp_a stays open in signoff/pending.
+
+14. Cost of the clocked benches
+===============================
+
+14.1 Every node was kept
+------------------------
+
+Each pause of a continued transient deletes the stop before it with ngspice's ``delete all``, and
+that command drops the save list as well. The first transient of every session therefore kept every
+node of the circuit (498 vectors on the tail level bench where 35 were asked for), which held a
+converter session near 1.6 GB and ran ``make scale`` out of memory. ``ClockedRun.save`` now gives the
+list again just before each transient starts, and a converter session holds about 1.0 GB, most of it
+the loaded models.
+
+14.2 One settled level for every bench of a corner
+--------------------------------------------------
+
+The level line takes 260 to 340 cycles to settle once the tails start to draw current. The tail level
+bench (driflash/level.py: tail_bias, the clock tree and 15 tail dummies) does that in about 22 s of CPU
+at tt, against about 90 s on the comparator bench and minutes on the converter. Its settled node
+voltages start the comparator bench and every converter session through .ic lines. The result is
+stored in build/store under a hash of the nominal header, the range, the dummy's, clock tree's and
+tail_bias's text and the package's source, so every bench of one process and range reads one
+result, and a changed input never reads an old one (driflash/store.py; tests/test_store.py).
+
+The tail dummies first held their drains at vdd, so a tail conducted through the whole high phase,
+where a comparator's tail stops once its source node is empty. Each dummy drew more charge than a
+comparator, and the line settled 0.095 mV lower for every comparator that a dummy stood for; the
+converter, with no dummy at all, settled 1.4 mV above its start. Each dummy tail now discharges a
+5 x 5 um MIM capacitor that a pfet on ck resets to vdd, as the source-node reset does.
+
+.. list-table:: Settled level line, range A, tt (tail level bench and comparator bench, schematic)
+   :header-rows: 1
+
+   * - dummy drain
+     - 15 dummies (mV)
+     - comparators 8, 15 and 13 dummies (mV)
+     - cycles to settle, comparator bench
+   * - held at vdd
+     - 800.60
+     - 800.79
+     - 268
+   * - 5 x 5 um, reset on ck
+     - 802.05
+     - 802.13
+     - 140
+   * - 7 x 7 um, reset on ck
+     - 802.00
+     - 802.10
+     - 140
+   * - 9 x 9 um, reset on ck
+     - 801.93
+     - 802.04
+     - 140
+
+14.3 A mismatch sample's level
+------------------------------
+
+A mismatch sample draws its own bandgap and buffer offsets. At its own operating point the line of
+sample 1 sits at 775.9 mV in range A and 718.1 mV in range B, against 799.7 and 739.8 mV on nominal
+devices. Started from the nominal line, as the converter sessions were, the 20 pF filter on vref
+decays over about 2 us, through the whole trim search and bisection. A sample now starts from its own
+operating point (found in a process of its own, because d_cosim starts Icarus once a process) moved
+by the nominal line's shift from the nominal operating point, and the line of sample 1 then moved
+0.66 mV over its range-A run.
+
+14.4 Trim words found once
+--------------------------
+
+The ramp, linearity and kickback benches of one corner need the same trim words, found at 27 C and
+1.8 V for the corner's process. The first bench to ask finds them, on its own converter at the trim
+condition or in a process of its own elsewhere, and the others wait on a lock and read them from the
+store (build/store), which saves four of the five trim searches of every corner.
+
+14.5 The trim curve in one-cycle trials
+---------------------------------------
+
+Each trial of the comparator bench is a cycle one LSB below the level and a cycle at the level, so that
+every decision has the history of a converter pass. Within the trim curve's bisections the previous
+trial lies within about a millivolt, and one-cycle trials give the same trip points to within one
+resolution step, so the trim curve now uses them. The first code of a curve shows why the trip bench
+keeps the preceding cycle: a previous input 160 mV away moved both trip points by 3.2 mV.
+
+.. list-table:: Comparators 8 and 15, range A, tt, schematic (trip points in mV)
+   :header-rows: 1
+
+   * - code
+     - two-cycle trials
+     - one-cycle trials
+   * - 28 (first of the run)
+     - -16.08, 158.93
+     - -19.33, 155.68
+   * - 29
+     - -11.40, 163.10
+     - -11.40, 163.10
+   * - 30
+     - -6.98, 167.03
+     - -6.73, 167.03
+   * - 31
+     - -2.30, 171.20
+     - -2.30, 170.95
+   * - 32
+     - 2.13, 175.13
+     - 2.38, 175.13
+   * - 33 to 37
+     - 6.80 to 25.00, 179.05 to 195.25
+     - the same to 0.25 mV
+   * - cycles, CPU for the ten codes
+     - 120, 51.9 s
+     - 60, 27.4 s
+
+The windows of later codes start from the previous trip point plus the previous step. At tt the
+largest error of that prediction over all 64 codes was 0.39 mV, so each window is +-0.5 mV, which
+needs two halvings after its two edge tests, and the bisection may widen eight times, so that a curve
+that falls by 30 mV at a carry (the planted fault of bit 4) is still measured.
+
+15. Memory of the regeneration nodes
+====================================
+
+The ramp at ss_cold coded four samples out of order in range A: near codes 3 to 6 a sample read one
+code higher than the sample 3.1 mV above it. The comparator bench showed the cause. With the trim
+word held at 32, comparators 8 and 15 were bisected with a previous cycle 50 mV or 3 mV above or below
+the level, so that the previous decision tripped or did not.
+
+.. list-table:: Trip points (mV) after a previous decision that did not trip / that tripped, code 32
+   :header-rows: 1
+
+   * - dip, din reset
+     - ss_cold: comparator 8, 15
+     - tt
+     - ff_hot
+   * - 0.5 um
+     - 1.62 / 2.62, 184.62 / 185.38
+     - 2.12 / 2.38, 175.12 / 175.12
+     - 2.12 / 2.12, 169.88 / 170.12
+   * - 1 um
+     - 2.38 / 2.38, 183.62 / 183.62
+     - 2.38 / 2.38, 173.88 / 173.88
+     - 2.12 / 2.12, 168.38 / 168.38
+   * - 2 um
+     - 2.12 / 2.12, 181.38 / 181.62
+     -
+     -
+
+The regeneration nodes carry the trim banks, and at 0.5 um their resets did not bring them back to
+vdd within the 2.5 ns low phase at ss_cold, so a decision that tripped left the next trip point up to
+1 mV higher. The resets are now 1 um, in the schematic and in the layout.
+
+16. The nearest trim code
+=========================
+
+The trim search ends with one pass at 1.5 mV below each target, which decides between the highest
+code whose trip point lies below the target and the next one. 1.5 mV was half of the first
+comparator's trim step. The lvt comparator's steps are 4.2 to 6 mV, so a trip point could end up to
+4.5 mV above its target, past the 4 mV of residual_a: mismatch sample 1 ended with comparator 15 at
+180.88 mV on code 29 (linearity bench, schematic). The test now sits 2.5 mV below the target, which
+bounds the error near half a step, and the bisection after the trim search takes [target - 3,
+target + 5] mV.
+
+17. Kickback
+============
+
+The kickback bench bisects comparator 15 in the converter with 100 and 10 ohm sources and after
+previous samples at -FS and +FS. The trip point after either previous sample agrees within 0.25 to
+1 mV, but it rises with a lower source impedance, by about 0.26 mV per ohm of each side's
+resistance:
+
+.. list-table:: Trip point of comparator 15 against source resistance, tt, schematic (kickback bench)
+   :header-rows: 1
+
+   * - source (differential)
+     - after -200 mV (mV)
+     - after +200 mV (mV)
+   * - 100 ohm, first
+     - 175.38
+     - 175.63
+   * - 10 ohm
+     - 187.13
+     - 187.13
+   * - 98 ohm, later in the run
+     - 175.13
+     - 176.13
+   * - 8 ohm
+     - 187.38
+     - 187.38
+   * - 50 ohm
+     - 182.13
+     - 181.88
+
+The shift does not depend on the order of the runs. MIM capacitors on the input line did not move it
+either: 1 pF or 2 pF between vinp and vinn (two antiparallel plates) gave 0.54 and 0.58 LSB, and 1 pF or
+2 pF from each line to vss gave 0.53 and 0.50 LSB, against 0.49 LSB without them. So the error is not
+a fast kick that a capacitor absorbs. It is the gate current of the fifteen input pairs while their
+source nodes fall, over about a nanosecond: with about 13 fF of gate-source capacitance a pair,
+unequal falls of vrp and vrn draw a differential current of a few hundred microamps through the
+source resistance, which a capacitor would have to hold for a nanosecond (tens of pF at 50 ohm) to
+remove. The mirrored banks cancel most of it at mid-scale, and at +175 mV the other fourteen
+comparators are far from balance. Reducing it needs a change of the input stage: a smaller pair,
+cross-coupled neutralization sized to the conducting pair's gate-source capacitance, or slower
+source-node falls. The row stays open in signoff/pending.
+
+18. Wire loads of the drawn comparator
+======================================
+
+The extracted comparator_top misses its trimmed trip point by 17.6 to 27.6 mV, with its trim word at
+63 (trip bench, extracted). Its wiring adds 35.6 fF to each regeneration node, 24.9 fF to each output
+and 16.0 and 14.4 fF to the source nodes. The same capacitors added to the schematic comparator put
+comparator 15's trip point at 156.6 mV on code 63 at tt, where the schematic without them trims to
+173.4 mV on code 32, and the extracted cell gives 157.4 mV on code 63. So the plates and the trim reach
+were sized without the wire loads that the drawing adds. The schematic comparators carry no wire load
+on these nodes, which the specification asks for, so every comparator's plates need deriving again
+with those loads, and then the trim reach, the decision time and the converter rows with them. This
+is open in signoff/pending (trimmed_trip, extracted_in_converter, wire_loads).
+
+19. The trim step at ss_cold
+============================
+
+The trim bench of this version gives a largest step of 6.06 mV at ss_cold, at the 31 to 32 carry of
+comparator 8 in range B, where its mean step is 5.23 mV, against 6.00 mV before the resets of
+section 15 and the one-cycle trials of section 14.5; both lie within one bisection step of the limit.
+The carry exceeds the mean step by about 0.8 mV, so bit 5 weighs about 0.5 % more than the lower bits
+and one unit together. Its driver was the first suspect, and the trim bench was run in range B at
+ss_cold with bit 5's four driver devices at other widths (schematic):
+
+.. list-table:: Range B at ss_cold against the width of bit 5's drivers (trim bench, schematic)
+   :header-rows: 1
+
+   * - bit-5 driver width
+     - carry step, comparator 8 (mV)
+     - mean step, comparator 8 (mV)
+     - decision time (ns)
+   * - 4.20 um
+     - 6.44
+     - 5.24
+     - 2.33
+   * - 5.04 um
+     - 6.19
+     - 5.24
+     - 2.38
+   * - 6.72 um (the design)
+     - 6.06
+     - 5.23
+     - 2.37
+   * - 8.40 um
+     - 6.19
+     - 5.23
+     - 2.38
+   * - 10.08 um
+     - 6.06
+     - 5.23
+     - 2.34
+
+A weaker driver makes the carry larger, and a stronger one leaves it within a bisection step of the
+design's, so the driver is not what sets it. Comparator 8's range-B step is 5.23 mV on average,
+close to the limit itself; the plan's way is the finer range-B unit switched by rng, or a seventh bit
+(architecture 5.1, R22), which is not built. trim_step stays open in signoff/pending.

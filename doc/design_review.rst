@@ -210,3 +210,53 @@ findings. A finding whose part is not built yet says so.
      - The 1 ms ramp runs with the clock stopped and the 1 us ramp with the clock and its load.
        Each range of a sample runs in its own session from a settled level.
      - The startup bench and the CPU figures in doc/design_notes.rst.
+
+Findings of the project's own runs
+==================================
+
+These came up in this version's runs, after the review above. Each has its note in
+doc/design_notes.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ss_cold a decision that tripped left the next trip point up to 1 mV higher, which
+       coded four range-A ramp samples out of order (design notes, section 15).
+     - high
+     - 1 um resets on the regeneration nodes, in the schematic and the layout.
+     - ramp_a at ss_cold.
+   * - P2
+     - The trim search chose between two codes at 1.5 mV below the target, half of the first
+       comparator's step, so the lvt comparator's trip points could land up to 4.5 mV above
+       target (section 16).
+     - high
+     - The nearest-code test sits 2.5 mV below the target.
+     - residual_a over the mismatch samples.
+   * - P3
+     - The schematic comparators carry no wire load on their regeneration nodes, outputs and
+       source nodes, where the drawn cell adds 35.6, 24.9 and 15 fF, and with those loads
+       comparator 15 cannot be trimmed to +175 mV (section 18).
+     - high
+     - Estimated wire loads in every comparator, plates and trim derived again with them, and
+       shorter regeneration-node wiring in the drawing. Not done yet.
+     - trimmed_trip, and the converter rows once the loads are in (listed in signoff/pending).
+   * - P4
+     - The kickback bench's shift grows with the source resistance at 0.26 mV per ohm and does
+       not fall with 2 pF on the input line: it is the pairs' gate current while their source
+       nodes fall, not a kick that a capacitor absorbs (section 17).
+     - high
+     - A change of the input stage. Not done yet.
+     - The kickback row (listed in signoff/pending).
+   * - P5
+     - A mismatch sample's level line sits about 24 mV from the nominal one, and starting it
+       from the nominal line let the 20 pF filter decay through the whole run (section 14.3).
+     - medium
+     - Each sample starts from its own operating point moved by the nominal line's shift.
+     - residual_a and the mismatch rows.

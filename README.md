@@ -28,40 +28,44 @@ constant, before it uses the codes.
 ## 1. Results
 
 The table below gives every row of the specification that has a bench, at the three corners of the
-check, schematic unless the Source column says otherwise. The tt figures, the mismatch figures and the
-trim, noise, startup, stability and power figures come from `signoff sim signoff/driflash.toml BENCH
---corner CORNER` runs of this version. The ramp and linearity figures at ss_cold and ff_hot come from
-a whole `.ci/run` on a clean clone of the change before its last three fixes, which does not touch
-those benches' circuits (doc/design_notes.rst, section 13). Rows not met, and rows whose bench is not
-built yet, are listed in signoff/pending. Only a run whose last line reads SIGNOFF PASS is signed
-off, and this version is not.
+check, schematic unless the Source column says otherwise. Every figure comes from one `make check`
+on a clean clone of commit 8f0e19d, whose circuits, benches and code this version keeps (its
+verdict was SIGNOFF FAIL only because trim_step, newly missed, and the planted trim fault that it disarms
+were not yet listed). Rows not met,
+and rows whose bench is not built yet, are listed in signoff/pending. Only a run whose last line
+reads SIGNOFF PASS is signed off, and this version is not.
 
 | Row | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
 | ramp_typical_a, ramp_a (samples miscoded) | 0 | 4 | 0 | 0 | schematic, ramp bench |
 | ramp_typical_b, ramp_b (samples miscoded) | 0 | 0 | 0 | 0 | schematic, ramp bench |
-| dnl_a (LSB) | 0.17 | 0.398 | 0.188 | at most 0.5 | schematic, linearity bench |
-| dnl_b (LSB) | 0.105 | 0.219 | 0.309 | at most 0.5 | schematic, linearity bench |
-| trim_range (mV) | 91.03 | 61.41 | 114.8 | at least 50 | schematic, trim bench |
-| trim_step (mV) | 5.25 | 6.00 | 5.75 | at most 6 | schematic, trim bench |
-| noise at 85 C (mV rms, estimate from .noise with the level's share) | 0.77 | 0.997 | 0.64 | at most 1.5 | schematic, noise bench |
-| kickback (LSB) | 0.36 | not run | not run | at most 0.1 | schematic, kickback bench |
-| power (mW, range B, the worse) | 3.41 | | | at most 5 | schematic, power bench |
-| trimmed_trip of comparator_top (mV) | 30.1 | 40.6 | 22.6 | at most 4 | extracted, trip bench |
+| dnl_a (LSB) | 0.22 | 0.464 | 0.244 | at most 0.5 | schematic, linearity bench |
+| dnl_b (LSB) | 0.198 | 0.224 | 0.425 | at most 0.5 | schematic, linearity bench |
+| trim_range (mV) | 90.78 | 62.97 | 113.8 | at least 50 | schematic, trim bench |
+| trim_step (mV) | 5.25 | 6.062 | 5.688 | at most 6 | schematic, trim bench |
+| decision time at 0.25 mV, range B, with the SR latch (ns, own budget) | 1.386 | 2.371 | 0.982 | 2.2 | schematic, trim bench |
+| noise at 85 C (mV rms, estimate from .noise with the level's share) | 0.767 | 0.996 | 0.636 | at most 1.5 | schematic, noise bench |
+| kickback (LSB) | 0.47 | 0.40 | 0.59 | at most 0.1 | schematic, kickback bench |
+| power (mW, range B, the worse) | 3.44 | | | at most 5 | schematic, power bench |
+| trimmed_trip of comparator_top (mV) | 17.62 | 27.62 | 21.38 | at most 4 | extracted, trip bench |
 
-The eight mismatch samples at tt (linearity bench, schematic) gave a range-A DNL of at most 0.42 LSB
-and a range-B DNL of at most 0.18 LSB, both met, but a residual trip-point error of 1.6 to 8.1 mV
-against 4 mV: samples 1, 2 and 8 miss with 4.6, 6.1 and 8.1 mV. The first converter met that row, so
-this is a regression of the lvt comparator, whose offsets before trim reach -25.6 mV (sample 8). It
-is listed in signoff/pending.
+The eight mismatch samples at tt (linearity bench, schematic) gave a range-A DNL of 0.10 to 0.415 LSB
+and a range-B DNL of 0.075 to 0.166 LSB, both met, and a residual trip-point error of 1.9 to 8.1 mV
+against 4 mV: samples 1 and 2 miss with 8.06 and 5.31 mV. The first converter met that row, so this
+is a regression of the lvt comparator; it is listed in signoff/pending. The offset before trim has a
+sigma of 9.3 mV over the eight samples (comparator 8, stretch row).
 
-The tail level's own rows (startup, stability) are met at every corner: the level settles within 20.6 us
-of a supply ramp with no failure to start, draws at most 58 uA, holds 67 deg of phase margin or more,
-carries at most 0.35 mV rms of noise and departs by at most 0.94 mV from its intended temperature
-slope. With the transistor tail level, comparator 15 holds its trip point within -1.2 to +1.9 % in range
-A and -2.0 to +1.3 % in range B over -40 to 85 C and 1.71 to 1.89 V at tt, ss and ff (trim code 32,
-schematic scan, doc/design_notes.rst, section 7.8). The comparator decides at 0.25 mV overdrive in
-range B in 2.33 ns at ss_cold including the SR latch's set, 0.13 ns over its 2.2 ns budget.
+The tail level's own rows (startup, stability) are met at every corner: the level settles within
+20.8 us of a supply ramp with no failure to start, tail_bias draws at most 58 uA, its loops hold 67
+deg of phase margin or more, the line's time constant is 227 to 244 ns, the level carries at most
+0.35 mV rms of noise and departs by at most 0.94 mV from its intended temperature slope.
+
+Three findings of this version are open (doc/design_review.rst, P3 and P4, and doc/design_notes.rst,
+sections 17 to 19). The kickback shift is the input pairs' gate current through the source
+resistance, which no input capacitor removes. The drawn comparator's wiring (35.6 fF on each
+regeneration node, 24.9 fF on each output, 15 fF on each source node) is missing from the schematic,
+so its plates cannot trim it to +175 mV. And range B's trim step at ss_cold sits one bisection step
+over its limit at a carry.
 
 
 ## 2. Setting up and running
