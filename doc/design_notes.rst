@@ -803,6 +803,49 @@ largest error of that prediction over all 64 codes was 0.39 mV, so each window i
 needs two halvings after its two edge tests, and the bisection may widen eight times, so that a curve
 that falls by 30 mV at a carry (the planted fault of bit 4) is still measured.
 
+14.6 CPU of the whole run
+-------------------------
+
+One ``make check`` on a clean clone of commit 8f0e19d took 91 minutes and 325 CPU minutes on the
+8-core machine, which also ran other simulations for part of that time; the specification check of
+driflash took 43 minutes of it and its planted trim fault 45. The table gives each bench's cpu_s
+line from that run, which counted the bench's own processes but not those that it started for held
+trim words and a sample's operating point (section 20).
+
+.. list-table:: CPU of the benches, seconds (``make check``, commit 8f0e19d, schematic)
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ramp (tt: with the trim searches of both ranges)
+     - 1012
+     - 613
+     - 569
+   * - linearity
+     - 940
+     - 674
+     - 582
+   * - linearity, mismatch samples 1 to 8
+     - 904 to 1062
+     -
+     -
+   * - kickback
+     - 373
+     - 133
+     - 147
+   * - trim (one-cycle trials)
+     - 335
+     - 369
+     - 442
+
+A converter cycle cost about 2 s of CPU with every core busy, against 1.2 s with four runs at once,
+and half of a converter cycle goes to the 360 devices of the trim drivers, which are static
+during a run: the same deck with the drivers replaced by ideal sources took 0.68 s a cycle against
+1.30 s (an experiment outside the product, not a figure of the design). The budget of 240 CPU
+minutes is not met, and is listed as ci_time in signoff/pending.
+
 15. Memory of the regeneration nodes
 ====================================
 
@@ -943,3 +986,95 @@ A weaker driver makes the carry larger, and a stronger one leaves it within a bi
 design's, so the driver is not what sets it. Comparator 8's range-B step is 5.23 mV on average,
 close to the limit itself; the plan's way is the finer range-B unit switched by rng, or a seventh bit
 (architecture 5.1, R22), which is not built. trim_step stays open in signoff/pending.
+
+20. Crossings
+=============
+
+``make crossings`` ran the noise, stability and startup decks and the trim bench at ss, -40 C, 1.89 V
+with res and cap low, and at ff, 85 C, 1.71 V with res and cap high (schematic). The decks run at the
+crossing's own temperature, so the noise figure of the ss crossing is at -40 C, not at the 85 C of the
+noise row.
+
+.. list-table:: Shortest benches at the crossings (schematic, ``make crossings``)
+   :header-rows: 1
+
+   * - figure
+     - ss, -40 C, 1.89 V, res and cap low
+     - ff, 85 C, 1.71 V, res and cap high
+     - limit
+   * - noise.vn_rms_mv (estimate)
+     - 0.443
+     - 0.965
+     - 1.5
+   * - stability.phase_margin_deg (buffer; core)
+     - 75.1; 104.5
+     - 71.0; 101.8
+     - 45
+   * - stability.line_tau_ns
+     - 153
+     - 363
+     - 80 to 500
+   * - stability.supply_slope (V/V)
+     - 0.0606
+     - 0.0720
+     - 0.064 to 0.078 (own row)
+   * - stability.level_noise_mv, level_drift_mv
+     - 0.308, 0.342
+     - 0.319, 0.453
+     - 0.35, 1.0
+   * - startup.settle_us, failures, supply current (uA)
+     - 12.3, 0, 61.5
+     - 20.0, 0, 40.9
+     - 25, 0, 150
+   * - trim.range_mv, step_mv
+     - 76.72, 6.625
+     - 97.59, 4.875
+     - 50, 6
+   * - trim.decision_ns
+     - 1.98
+     - 1.10
+     - 2.2 (own budget)
+
+Two figures miss at the ss crossing. The trim step is 6.625 mV, 0.625 mV over the limit, where
+ss_cold misses by 0.06 mV, and the level's supply slope falls to 0.061 V/V with low
+resistors, under the own row's 0.064 V/V: 0.6 mV less level over the supply range, an estimated
+0.25 % of scale at 0.4 % per millivolt (not measured there).
+Both are listed in signoff/pending (crossings). ``make crossings`` printed cpu_s: 0.1, because a job's CPU
+counted only its worker process and not the ngspice and bench processes that it started; the benches'
+own cpu_s lines left out the processes that find held trim words and a sample's operating point in
+the same way. A job's CPU now includes the processes that it waited for (driflash/workers.py).
+
+``make crossings`` then ran the scale of comparator 15 at the two crossings, trimmed at 27 C and 1.8 V
+with the crossing's passives (``python3 -m driflash.scale --crossings``, schematic). Both hold the
+targets: range A -0.50 % and range B -1.00 % at ss, -40 C, 1.89 V with res and cap low (trim codes 40
+and 44), range A -0.50 % and range B -0.63 % at ff, 85 C, 1.71 V with res and cap high (codes 24 and
+19). The trim codes move by 8 to 13 from mid-scale with the passives, because tail_bias's level
+follows its resistors. The whole target took 17.5 minutes and 46 CPU minutes.
+
+21. Reference scale of this version
+===================================
+
+``make scale`` ran on this version (schematic, transistor tail_bias with its clocked load, comparator
+15 trimmed at 27 C and 1.8 V for each process and then held, bisected to 0.25 mV; 46 minutes on three
+workers, 115 CPU minutes). Every point lies within the targets of +-3.5 % in range A and +-4.5 % in
+range B.
+
+.. list-table:: Worst scale error of comparator 15 over -40 to 85 C and 1.71 to 1.89 V (``make scale``)
+   :header-rows: 1
+
+   * - process, res and cap
+     - trim code and trip at 27 C, 1.8 V (A; B)
+     - worst range A
+     - worst range B
+   * - tt, nom
+     - 32, 173.38 mV; 32, 349.62 mV
+     - +1.87 % at -40 C, 1.71 V
+     - +0.63 % at 85 C, 1.89 V
+   * - ss, high
+     - 31, 176.38 mV; 29, 349.12 mV
+     - +1.75 % at -40 C, 1.71 V and at 85 C, 1.89 V
+     - -1.44 % at -40 C, 1.89 V
+   * - ff, low
+     - 34, 173.38 mV; 35, 348.88 mV
+     - +2.00 % at 85 C, 1.89 V
+     - -0.81 % at 85 C, 1.71 V

@@ -5,16 +5,24 @@
 from __future__ import annotations
 
 import multiprocessing
+import resource
 import time
 from typing import Any, Callable, Sequence
 
 MAX_WORKERS = 4
 
 
+def cpu_seconds() -> float:
+    """CPU time of this process and of every child process that it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
 def _timed(function: Callable[..., Any], arguments: tuple) -> tuple[Any, float]:
-    start = time.process_time()
+    """function(*arguments) and its CPU seconds, with those of the processes that it ran (ngspice, a bench)."""
+    start = cpu_seconds()
     result = function(*arguments)
-    return result, time.process_time() - start
+    return result, cpu_seconds() - start
 
 
 def run_jobs(function: Callable[..., Any], jobs: Sequence[tuple],

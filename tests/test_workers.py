@@ -24,3 +24,17 @@ def test_a_failing_job_fails_the_run():
 
 def test_no_jobs():
     assert run_jobs(scale_errors, []) == []
+
+
+def _spin_in_a_child() -> int:
+    import subprocess
+    import sys
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    return 1
+
+
+def test_cpu_of_a_job_counts_the_processes_that_it_runs():
+    [(result, cpu)] = run_jobs(_spin_in_a_child, [()], workers=1)
+
+    assert result == 1
+    assert cpu > 0.02
