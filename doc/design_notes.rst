@@ -842,8 +842,9 @@ trim words and a sample's operating point (section 20).
 
 A converter cycle cost about 2 s of CPU with every core busy, against 1.2 s with four runs at once,
 and half of a converter cycle goes to the 360 devices of the trim drivers, which are static
-during a run: the same deck with the drivers replaced by ideal sources took 0.68 s a cycle against
-1.30 s (an experiment outside the product, not a figure of the design). The budget of 240 CPU
+during a run: with the encoder as capacitors in both decks, the deck with the drivers replaced by
+ideal sources took 0.68 s a cycle against 1.30 s (an experiment outside the product, not a figure of
+the design). The budget of 240 CPU
 minutes is not met, and is listed as ci_time in signoff/pending.
 
 15. Memory of the regeneration nodes

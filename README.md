@@ -29,9 +29,10 @@ constant, before it uses the codes.
 
 The table below gives every row of the specification that has a bench, at the three corners of the
 check, schematic unless the Source column says otherwise. Every figure comes from one `make check`
-on a clean clone of commit 8f0e19d, whose circuits, benches and code this version keeps (its
-verdict was SIGNOFF FAIL only because trim_step, newly missed, and the planted trim fault that it disarms
-were not yet listed). Rows not met,
+on a clean clone of commit 8f0e19d, whose circuits and benches this version keeps; the later changes
+count child processes in the printed CPU lines and shorten the trim bench's time limit, and move no
+figure. Its verdict was SIGNOFF FAIL only because trim_step, newly missed, and the planted trim fault
+that it disarms were not yet listed. Rows not met,
 and rows whose bench is not built yet, are listed in signoff/pending. Only a run whose last line
 reads SIGNOFF PASS is signed off, and this version is not.
 
@@ -54,6 +55,10 @@ and a range-B DNL of 0.075 to 0.166 LSB, both met, and a residual trip-point err
 against 4 mV: samples 1 and 2 miss with 8.06 and 5.31 mV. The first converter met that row, so this
 is a regression of the lvt comparator; it is listed in signoff/pending. The offset before trim has a
 sigma of 9.3 mV over the eight samples (comparator 8, stretch row).
+
+`make scale` holds comparator 15 within -1.44 to +2.00 % of its 27 C, 1.8 V trip point over -40 to
+85 C and 1.71 to 1.89 V at tt, ss and ff in both ranges, with the transistor tail level and the trim
+held (schematic, doc/design_notes.rst, section 21), against +-3.5 % and +-4.5 %.
 
 The tail level's own rows (startup, stability) are met at every corner: the level settles within
 20.8 us of a supply ramp with no failure to start, tail_bias draws at most 58 uA, its loops hold 67
@@ -84,7 +89,8 @@ and this passes the tests, the unit tests and then `signoff run` on each configu
     make check
 
 Both install the Python packages in requirements.txt and build the encoder first, and `make check`
-builds the layout of comparator_top with Magic. These targets run outside CI and record their results
+builds the layout of comparator_top with Magic. The benches of one corner share the settled tail level
+and the trim words through build/store, under a hash of every input that made them. These targets run outside CI and record their results
 in doc/design_notes.rst:
 
 | Target | Runs |
