@@ -759,7 +759,8 @@ by the nominal line's shift from the nominal operating point, and the line of sa
 The ramp, linearity and kickback benches of one corner need the same trim words, found at 27 C and
 1.8 V for the corner's process. The first bench to ask finds them, on its own converter at the trim
 condition or in a process of its own elsewhere, and the others wait on a lock and read them from the
-store (build/store), which saves four of the five trim searches of every corner.
+store (build/store): of the five searches of a corner (two ranges of ramp and linearity, range A of
+kickback), two are left.
 
 14.5 The trim curve in one-cycle trials
 ---------------------------------------
@@ -845,7 +846,10 @@ and half of a converter cycle goes to the 360 devices of the trim drivers, which
 during a run: with the encoder as capacitors in both decks, the deck with the drivers replaced by
 ideal sources took 0.68 s a cycle against 1.30 s (an experiment outside the product, not a figure of
 the design). The budget of 240 CPU
-minutes is not met, and is listed as ci_time in signoff/pending.
+minutes is not met, and is listed as ci_time in signoff/pending. The whole ``.ci/run`` of commit
+4428d56 on a clean clone, alone on the machine, took 62 minutes and 317 CPU minutes: 5 minutes for
+comparator_top, 38 for the specification check of driflash and 20 for its planted trim fault, whose
+ff_hot run met the bench's new 20-minute limit.
 
 15. Memory of the regeneration nodes
 ====================================

@@ -32,7 +32,9 @@ check, schematic unless the Source column says otherwise. Every figure comes fro
 on a clean clone of commit 8f0e19d, whose circuits and benches this version keeps; the later changes
 count child processes in the printed CPU lines and shorten the trim bench's time limit, and move no
 figure. Its verdict was SIGNOFF FAIL only because trim_step, newly missed, and the planted trim fault
-that it disarms were not yet listed. Rows not met,
+that it disarms were not yet listed. A whole `.ci/run` on a clean clone of commit 4428d56, with an
+empty HOME, then gave the same figures and ended SIGNOFF OPEN for both configurations, in 62 minutes
+and 317 CPU minutes on 8 cores. Rows not met,
 and rows whose bench is not built yet, are listed in signoff/pending. Only a run whose last line
 reads SIGNOFF PASS is signed off, and this version is not.
 
