@@ -711,6 +711,9 @@ voltages start the comparator bench and every converter session through .ic line
 stored in build/store under a hash of the nominal header, the range, the dummy's, clock tree's and
 tail_bias's text and the package's source, so every bench of one process and range reads one
 result, and a changed input never reads an old one (driflash/store.py; tests/test_store.py).
+The first whole run stored sixteen levels where ten were needed: a sample's header names its sample in
+its comment line, so the nominal header of every sample hashed differently. Comment lines are now left
+out of the hash (tests/test_level.py).
 
 The tail dummies first held their drains at vdd, so a tail conducted through the whole high phase,
 where a comparator's tail stops once its source node is empty. Each dummy drew more charge than a
@@ -751,7 +754,9 @@ devices. Started from the nominal line, as the converter sessions were, the 20 p
 decays over about 2 us, through the whole trim search and bisection. A sample now starts from its own
 operating point (found in a process of its own, because d_cosim starts Icarus once a process) moved
 by the nominal line's shift from the nominal operating point, and the line of sample 1 then moved
-0.66 mV over its range-A run.
+0.66 mV over its range-A run. In the first whole run every sample failed before it simulated: the
+operating-point process kept only the transient's save list, so it returned the line alone and not
+tail_bias's nodes. It now drops that list before its operating point.
 
 14.4 Trim words found once
 --------------------------
