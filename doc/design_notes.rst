@@ -816,7 +816,9 @@ One ``make check`` on a clean clone of commit 8f0e19d took 91 minutes and 325 CP
 8-core machine, which also ran other simulations for part of that time; the specification check of
 driflash took 43 minutes of it and its planted trim fault 45. The table gives each bench's cpu_s
 line from that run, which counted the bench's own processes but not those that it started for held
-trim words and a sample's operating point (section 20).
+trim words and a sample's operating point, so the figures of ss_cold, ff_hot and the samples are low
+by those processes' time; the cpu_s lines count them from commit 5ace4db on, and the whole run's
+total below comes from ``time``.
 
 .. list-table:: CPU of the benches, seconds (``make check``, commit 8f0e19d, schematic)
    :header-rows: 1
@@ -855,6 +857,26 @@ minutes is not met, and is listed as ci_time in signoff/pending. The whole ``.ci
 4428d56 on a clean clone, alone on the machine, took 62 minutes and 317 CPU minutes: 5 minutes for
 comparator_top, 38 for the specification check of driflash and 20 for its planted trim fault, whose
 ff_hot run met the bench's new 20-minute limit.
+
+14.7 The planted trim fault's stalled run
+-----------------------------------------
+
+The trim bench with the planted bit-4 fault (``signoff sim signoff/driflash.toml trim --corner ff_hot``
+on a copy with the fault's patch applied) stalls in range A, not in range B as first written: the
+session paused at 2.1241 us, altered comparator 8's input to 35.4 mV and comparator 15's to 208.2 mV
+(code 34 of both curves), and never reached its next pause at 2.1291 us. Range B finished in 3
+minutes. The same stall came at the same time point in the whole run of commit 4428d56 and in this
+reproduction, and a backtrace of the stalled process showed it inside ngspice's device evaluation,
+so ngspice was stepping, not waiting. The same run with only that 5 ns segment cut into ten pauses
+of 0.5 ns went through it in 0.3 s and finished the curve in 573 cycles. So the stall is a time-step
+trap of the simulator at one sequence of pauses, not a property of the circuit; the faulted curve
+itself is regular (comparator 8, range A: -67.3 mV on code 15 and -105.4 mV on code 16, the reversed
+step that the fault must show). The bench's 20-minute limit bounds the stall, and the fault stage
+still spends that limit.
+
+A worker process that died would also have held the bench for ever, because multiprocessing.Pool
+waits for a lost task's result. run_jobs now runs its jobs through a ProcessPoolExecutor, which fails
+the run when a worker dies (tests/test_workers.py).
 
 15. Memory of the regeneration nodes
 ====================================
@@ -931,15 +953,41 @@ resistance:
 
 The shift does not depend on the order of the runs. MIM capacitors on the input line did not move it
 either: 1 pF or 2 pF between vinp and vinn (two antiparallel plates) gave 0.54 and 0.58 LSB, and 1 pF or
-2 pF from each line to vss gave 0.53 and 0.50 LSB, against 0.49 LSB without them. So the error is not
-a fast kick that a capacitor absorbs. It is the gate current of the fifteen input pairs while their
-source nodes fall, over about a nanosecond: with about 13 fF of gate-source capacitance a pair,
-unequal falls of vrp and vrn draw a differential current of a few hundred microamps through the
-source resistance, which a capacitor would have to hold for a nanosecond (tens of pF at 50 ohm) to
-remove. The mirrored banks cancel most of it at mid-scale, and at +175 mV the other fourteen
-comparators are far from balance. Reducing it needs a change of the input stage: a smaller pair,
-cross-coupled neutralization sized to the conducting pair's gate-source capacitance, or slower
-source-node falls. The row stays open in signoff/pending.
+2 pF from each line to vss gave 0.53 and 0.50 LSB, against 0.49 LSB without them.
+
+17.1 The kick is mostly common mode
+-----------------------------------
+
+Three runs at tt, range A, separate the mechanism (schematic; converter runs use the kickback bench's
+trim words and bisect comparator 15 after a -200 mV sample, as that bench does):
+
+- The input line seen from the pins during comparator 15's evaluation at +175 mV, behind 50 ohm a
+  side: the common mode dips by 25 mV 0.2 ns after the clock edge, while the source nodes fall from
+  1.8 V to 0.15 V, and stays 8 to 12 mV low until the regeneration nodes have fallen, 0.9 ns after the
+  edge. The difference vinp - vinn dips by 6 to 10 mV in the same time. Behind 5 ohm a side both are
+  ten times smaller. At the reset edge the common mode rises by 47 mV as the charge comes back.
+- An ideal common-mode clamp on the converter deck (a current of 1 A/V of the common mode's departure
+  from 0.9 V drawn from each pin, which leaves the difference alone) moved comparator 15's trip point
+  from 173.1 to 191.1 mV behind 50 ohm and from 185.6 to 187.4 mV behind 5 ohm: the shift between
+  the two sources fell from 12.5 to 3.75 mV and changed sign. So the common-mode kick moves the trip
+  point by about -18 mV behind 50 ohm, and the differential kick by about +4 mV.
+- On comparators 8 and 15 alone (trim code 35, static inputs), the trip point of comparator 15 was
+  166.9, 187.1 and 208.6 mV at a common mode of 0.88, 0.90 and 0.92 V: 1.04 mV of trip point per
+  millivolt of common mode.
+
+The pair turns on when its source nodes have fallen to about the common mode less a threshold, and
+the unequal reference capacitors part the two source nodes in proportion to the rest of their fall,
+so the trip point grows with the common mode almost one for one. Every evaluation draws the gate
+charge of 30 input devices from the line (about 13 fC a device, 190 fC a side), and behind 50 ohm
+that charge lowers the common mode while comparator 15 integrates. The cross-coupled dummies of
+section 10 doubled the part of the gate charge that follows the input difference, and the input
+capacitors cannot hold 190 fC for a nanosecond at 50 ohm (it would take tens of pF).
+
+Even with the common mode held ideally the differential kick leaves 3.75 mV, 0.15 LSB, so the row
+needs both a trip point that does not follow the input common mode (a reference that scales with the
+pair's threshold rather than with the common mode) and a smaller or neutralized differential gate
+charge. That is a new input stage; the row stays open in signoff/pending with this analysis and the
+attempts of sections 10 and 17.
 
 18. Wire loads of the drawn comparator
 ======================================

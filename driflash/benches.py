@@ -140,8 +140,9 @@ def converter_start(corner: Corner, range_b: bool) -> dict[str, float]:
 def converter_operating_point(corner: Corner, range_b: bool) -> dict[str, float]:
     """The converter's operating point at tail_bias and its line, clock stopped, named as in the level bench."""
     with Converter(corner, range_b) as converter:
-        # ngspice's delete all drops the save list, so the operating point keeps every node.
-        converter.session.command("delete all")
+        # The session's save list names the transient's vectors only; save all
+        # adds every node, so the operating point holds tail_bias's nodes too.
+        converter.session.command("save all")
         converter.session.command("op")
         prefix = "xadc."
         return {name[len(prefix):]: float(converter.session.vector(name)[0])

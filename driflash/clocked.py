@@ -13,6 +13,7 @@ from typing import Callable, Mapping, Sequence
 import numpy as np
 
 from driflash.ngspice import Session, SimulationError
+from driflash.search import COMPARATORS
 
 ROOT        = Path(__file__).resolve().parent.parent
 PERIOD      = 5e-9
@@ -26,6 +27,16 @@ TRIM_VDD    = 1.8
 MAX_STEP    = 50e-12
 RUN_END     = 50e-6
 KIT         = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+# Loads of the clocked benches that hold part of the converter. A leaf whose
+# comparator is left out drives a tail dummy, which holds the tails, plus a
+# capacitor for that comparator's reset gates and the leaf's wire; a leaf whose
+# comparator is present carries the wire alone. cke carries the encoder's
+# flops and its wire, and every pin is driven through 1 kohm.
+PIN_OHMS    = 1000
+LEAF_LOAD   = "20f"
+LEAF_WIRE   = "10f"
+CKE_LOAD    = "68f"
 
 
 # ------------------------------------------------------------------------------
@@ -155,6 +166,31 @@ def deck_preamble(title: str, corner: Corner, includes: Sequence[Path], options:
         "",
     ]
     return lines
+
+
+def clock_and_level_lines(left_out: Sequence[int], present: Sequence[int] = ()) -> list[str]:
+    """The clock tree with its leaf loads, tail_bias, and a tail dummy for every comparator left out."""
+    if sorted([*left_out, *present]) != list(range(1, COMPARATORS + 1)):
+        raise ValueError(f"comparators present {list(present)} and left out {list(left_out)} "
+                         f"must name 1 to {COMPARATORS} once each")
+    return [
+        "* clock tree; a left-out comparator's leaf drives its tail dummy and a",
+        "* capacitor for its reset gates and wire, a present one's carries the wire",
+        "xclock   clk " + " ".join(f"ck{k:02d}" for k in range(1, COMPARATORS + 1)) + " cke vpwr vss clock_tree",
+        f"ccke     cke   vss  {CKE_LOAD}",
+        *(f"cwck{k:02d}   ck{k:02d}  vss  {LEAF_WIRE}" for k in present),
+        *(f"cleaf{k:02d}  ck{k:02d}  vss  {LEAF_LOAD}" for k in left_out),
+        "",
+        "* tail level and the tails of the comparators left out",
+        "xbias    rng vtail vpwr vss tail_bias",
+        *(f"xdummy{k:02d} ck{k:02d} vtail vpwr vss comparator_tail_dummy" for k in left_out),
+        "",
+    ]
+
+
+def range_pin_lines(range_b: bool) -> list[str]:
+    """The range pin, driven through PIN_OHMS; a bench alters vrange to change the range."""
+    return ["vrange   rngs  0  {vdd}" if range_b else "vrange   rngs  0  0", f"rrange   rngs  rng  {PIN_OHMS}"]
 
 
 def initial_lines(start: Mapping[str, float] | None, instance: str) -> list[str]:

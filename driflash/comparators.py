@@ -10,9 +10,9 @@ from typing import Mapping, Sequence
 
 import numpy as np
 
-from driflash.clocked import (COMMON_MODE, INPUT_LEAD, MAX_STEP, PERIOD, ROOT, SOURCE_OHMS, ClockedRun, Corner,
-                              clock_pulse, corner_from_environment, crossing, deck_preamble, edge, initial_lines,
-                              settle_level)
+from driflash.clocked import (COMMON_MODE, INPUT_LEAD, MAX_STEP, PERIOD, PIN_OHMS, ROOT, SOURCE_OHMS, ClockedRun,
+                              Corner, clock_and_level_lines, clock_pulse, corner_from_environment, crossing,
+                              deck_preamble, edge, initial_lines, range_pin_lines, settle_level)
 from driflash.level import settled_level
 from driflash.ngspice import Session, SimulationError
 from driflash.search import COMPARATORS, TRIM_BITS, TRIM_CODES, BracketError, bisect
@@ -23,11 +23,7 @@ LEFT_OUT          = tuple(k for k in range(1, COMPARATORS + 1) if k not in UNDER
 NOMINAL_MV        = {"a": {8: 0.0, 15: 175.0}, "b": {8: 0.0, 15: 350.0}}
 READ_AFTER_EDGE   = 4.0e-9
 PREVIOUS_BELOW_MV = {"a": 25.0, "b": 50.0}
-PIN_OHMS          = 1000
 INPUT_LINE        = "300f"
-LEAF_LOAD         = "20f"
-LEAF_WIRE         = "10f"
-CKE_LOAD          = "68f"
 THERMOMETER       = "7f"
 
 
@@ -49,21 +45,9 @@ def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, option
     lines = deck_preamble("comparators 8 and 15 with their loads", corner, includes,
                           [f".option {options}"] if options else [])
     lines += [
-        "* clock tree",
-        "xclock   clk " + " ".join(f"ck{k:02d}" for k in range(1, COMPARATORS + 1)) + " cke vpwr vss clock_tree",
-        f"ccke     cke   vss  {CKE_LOAD}",
-        *(f"cwck{k:02d}   ck{k:02d}  vss  {LEAF_WIRE}" for k in UNDER_TEST),
-        "* Each left-out leaf drives a tail dummy, which holds the tail gate driver,",
-        "* plus a capacitor for the comparator's reset gates and the leaf's wire.",
-        *(f"cleaf{k:02d}  ck{k:02d}  vss  {LEAF_LOAD}" for k in LEFT_OUT),
-        "",
-        "* tail level and the tails of the comparators left out",
-        "xbias    rng vtail vpwr vss tail_bias",
-        *(f"xdummy{k:02d} ck{k:02d} vtail vpwr vss comparator_tail_dummy" for k in LEFT_OUT),
-        "",
+        *clock_and_level_lines(LEFT_OUT, UNDER_TEST),
         "* range and trim pins",
-        f"vrange   rngs  0  {{vdd}}" if range_b else "vrange   rngs  0  0",
-        f"rrange   rngs  rng  {PIN_OHMS}",
+        *range_pin_lines(range_b),
     ]
     for k in UNDER_TEST:
         for b in range(TRIM_BITS):

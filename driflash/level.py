@@ -25,14 +25,12 @@ from dataclasses import replace
 from pathlib import Path
 from typing import Mapping
 
-from driflash.clocked import ROOT, ClockedRun, Corner, deck_preamble, edge, settle_level
+from driflash.clocked import (ROOT, ClockedRun, Corner, clock_and_level_lines, deck_preamble, edge,
+                              range_pin_lines, settle_level)
 from driflash.ngspice import Session, SimulationError
 from driflash.search import COMPARATORS
 from driflash.store import key_of, program_text, shared
 
-PIN_OHMS  = 1000
-LEAF_LOAD = "20f"
-CKE_LOAD  = "68f"
 CIRCUITS  = ROOT / "circuits"
 MAX_STEP  = 100e-12
 READ_AFTER_EDGE = 4.1e-9
@@ -74,18 +72,9 @@ def write_deck(corner: Corner, range_b: bool) -> Path:
     includes = [CIRCUITS / name for name in ("clock_tree.spice", "tail_bias.spice")]
     lines = deck_preamble("tail level under 15 clocked tail pairs", corner, includes)
     lines += [
-        "* clock tree, each leaf loaded by one comparator's tails, reset gates and wire",
-        "xclock   clk " + " ".join(f"ck{k:02d}" for k in range(1, COMPARATORS + 1)) + " cke vpwr vss clock_tree",
-        f"ccke     cke   vss  {CKE_LOAD}",
-        *(f"cleaf{k:02d}  ck{k:02d}  vss  {LEAF_LOAD}" for k in range(1, COMPARATORS + 1)),
-        "",
-        "* tail level and its load",
-        "xbias    rng vtail vpwr vss tail_bias",
-        *(f"xdummy{k:02d} ck{k:02d} vtail vpwr vss comparator_tail_dummy" for k in range(1, COMPARATORS + 1)),
-        "",
+        *clock_and_level_lines(range(1, COMPARATORS + 1)),
         "* range pin",
-        "vrange   rngs  0  {vdd}" if range_b else "vrange   rngs  0  0",
-        f"rrange   rngs  rng  {PIN_OHMS}",
+        *range_pin_lines(range_b),
         "",
         ".end",
     ]

@@ -5,6 +5,8 @@
 from __future__ import annotations
 
 import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 import resource
 import time
 from typing import Any, Callable, Sequence
@@ -30,11 +32,21 @@ def run_jobs(function: Callable[..., Any], jobs: Sequence[tuple],
     """Runs function(*job) for every job, each in a fresh process; returns (result, CPU seconds) in job order.
 
     Every job gets a process of its own, because libngspice holds one
-    simulator a process and d_cosim cannot start Icarus twice in one.
+    simulator a process and d_cosim cannot start Icarus twice in one. A job
+    whose process dies (a crash of the simulator, a kill) fails the run:
+    multiprocessing.Pool would wait for its result for ever.
     """
     if not jobs:
         return []
     context = multiprocessing.get_context("spawn")
-    with context.Pool(min(workers, MAX_WORKERS, len(jobs)), maxtasksperchild=1) as pool:
-        pending = [pool.apply_async(_timed, (function, tuple(job))) for job in jobs]
-        return [result.get() for result in pending]
+    with ProcessPoolExecutor(min(workers, MAX_WORKERS, len(jobs)), mp_context=context,
+                             max_tasks_per_child=1) as pool:
+        pending = [pool.submit(_timed, function, tuple(job)) for job in jobs]
+        try:
+            return [future.result() for future in pending]
+        except BrokenProcessPool as error:
+            raise WorkerDied(f"a worker process of {function.__name__} died before it returned: {error}") from None
+
+
+class WorkerDied(RuntimeError):
+    """A job's process ended without a result."""

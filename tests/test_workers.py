@@ -5,7 +5,7 @@
 import pytest
 
 from driflash.scale import scale_errors
-from driflash.workers import run_jobs
+from driflash.workers import WorkerDied, run_jobs
 
 
 def test_results_come_back_in_job_order():
@@ -38,3 +38,13 @@ def test_cpu_of_a_job_counts_the_processes_that_it_runs():
 
     assert result == 1
     assert cpu > 0.02
+
+
+def _die() -> int:
+    import os
+    os._exit(3)
+
+
+def test_a_job_whose_process_dies_fails_the_run():
+    with pytest.raises(WorkerDied, match="_die"):
+        run_jobs(_die, [(), ()], workers=2)
