@@ -1002,6 +1002,48 @@ on these nodes, which the specification asks for, so every comparator's plates n
 with those loads, and then the trim reach, the decision time and the converter rows with them. This
 is open in signoff/pending (trimmed_trip, extracted_in_converter, wire_loads).
 
+18.1 Which wiring costs the trip point
+-------------------------------------
+
+The trip bench was run at tt on the extracted comparator_top with groups of its wiring capacitors
+deleted from the extracted netlist, one group a run (extracted, trip bench, range A):
+
+.. list-table:: Trimmed trip point of the extracted comparator_top against its wiring, tt
+   :header-rows: 1
+
+   * - wiring left out
+     - trim code
+     - trip point (mV)
+   * - none (as extracted)
+     - 63, out of reach
+     - 153.6
+   * - the 10.2 fF between outp and outn
+     - 63, out of reach
+     - 163.1
+   * - every capacitor on outp and outn (about 25 fF each)
+     - 55
+     - 175.9
+   * - every capacitor on the regeneration nodes dip and din (about 36 fF each)
+     - 43
+     - 173.6
+   * - every capacitor on the source nodes vrp and vrn
+     - 63, out of reach
+     - 150.4
+
+The regeneration nodes' wiring costs the most, about 90 mV at code 63, and the outputs' about
+50 mV, a fifth of it from the 10.2 fF between outp and outn. Of the regeneration node's 36 fF,
+14.6 fF goes to vss and 8.8 fF to the six trim lines of its side. The source nodes' wiring helps a little,
+because vrp carries more of it than vrn.
+
+The same loads added to the schematic of every comparator (35.6 fF on dip and din, 24.9 fF on outp
+and outn, 16 and 14.4 fF on vrp and vrn, all to vss) were run on the trim bench. At tt the reach fell
+from 90.8 to 62.1 mV, the largest step from 5.25 to 3.13 mV, and the decision time of comparator 15
+in range B at 0.25 mV rose from 1.39 to 2.38 ns. At ss_cold the bench stopped in range B: the trip
+point of comparator 8 on code 1 lay outside every widened window (below -96 mV around a prediction
+of +32 mV), so no range-B curve was measured. The drawn cell's wiring therefore has to shrink before
+the plates are derived again: the trim bank folded next to the core, so that dip and din stay short,
+and outp and outn routed apart. The plates, trim and decision time then follow from the smaller loads.
+
 19. The trim step at ss_cold
 ============================
 
@@ -1136,3 +1178,55 @@ range B.
      - 34, 173.38 mV; 35, 348.88 mV
      - +2.00 % at 85 C, 1.89 V
      - -0.81 % at 85 C, 1.71 V
+
+22. Model parameters from the comparators alone
+===============================================
+
+The model bench (``signoff sim signoff/driflash.toml model``) takes every parameter of the
+real-number model from the fifteen comparators alone, each with its own reference bank, SR latch and
+input behind 50 ohm, on the clock tree and tail_bias (driflash/characterize.py). A pass there is one
+decision of all fifteen, each at its own level after a cycle one LSB below it, so the converter's trim
+search and bisection run unchanged and a pass costs two cycles instead of fifteen. At a corner away
+from 27 C and 1.8 V the trim words are found at the trim condition in a session of their own and
+held. The bench then bisects the fifteen trip points to 0.25 mV, measures each comparator's delay
+from its ck to its t at 0.25, 1, 4, 16 and 64 mV of overdrive (mean of a rising and a falling
+decision), reads each leaf's ck edge for the sampling offsets, and runs benches/noise.cir at the
+corner's own temperature for the noise, which includes the level's share. The model interpolates the
+delay in the logarithm of the overdrive and extends its first segment below 0.25 mV, so a decision
+at a vanishing overdrive outlasts the high phase and leaves its latch unchanged.
+
+Because every comparator has an input of its own, these trip points carry none of the common-mode
+kick of section 17, which the agreement row is to compare against the whole converter.
+
+Most of the bench's time goes to settling the level line. It starts from the tail level bench's
+line, which the fifteen real comparators load slightly differently from the dummies, and took 140 to
+200 cycles to settle in each session, against about 30 cycles for the search and bisection.
+
+23. Encoder bench
+=================
+
+The encoder bench (benches/encoder_tb.sv, run by driflash/encoderbench.py in Icarus Verilog) drives
+rtl/encoder.sv with every thermometer word, every word one bit away from a thermometer word (196) and
+every word two bits away (1080), and checks each registered code two cke edges later against a
+reference written differently from the RTL: it scans t from the top, fires a line at the top of
+each run of ones with two zeros above it, and merges the fired lines' Gray words as the ROM does. A
+reset in the middle of the run is checked for unknown outputs on every cycle. On the RTL as it stands
+the bench gave no failure and no unknown output (``signoff sim signoff/driflash.toml encoder --corner
+tt``). With the planted fault of the bubble corrector (tests/cases/fault_bubble_corrector.patch
+applied to a copy) it counted 1190 failures. Removing the reset of code or of the thermometer
+register gave 5 and 1 failures, and a reset value of x gave 5 unknown outputs.
+
+24. Encoder flow
+================
+
+The encoder runs through the stock OpenROAD flow for sky130hd from the same RTL (flow/, ``make
+flow``), with cke at 200 MHz, a 5 % early and late derate, and repair and timing at
+sky130_fd_sc_hd's ss, -40 C, 1.60 V and ff, 100 C, 1.95 V views, the nearest views beyond the
+converter's ss_cold and ff_hot. The routed block has 106 cells on a 47 um square die, no
+detailed-route violation, a worst setup slack of 1.32 ns (slow view) and a worst hold slack of
+0.16 ns (slow view; 0.19 ns at the fast one), from ``signoff sim signoff/driflash.toml flow --corner
+tt``, one CPU minute. The first constraints timed rst_n like the thermometer inputs, and the removal
+check from rst_n failed by 0.33 ns, which the flow cannot repair. rst_n is released asynchronously to
+cke, and a register that leaves reset one edge late spoils only the first code after reset, so the
+SDC now bounds its paths by one period from the pin and drops its removal check.
+

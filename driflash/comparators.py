@@ -15,7 +15,7 @@ from driflash.clocked import (COMMON_MODE, INPUT_LEAD, MAX_STEP, PERIOD, PIN_OHM
                               deck_preamble, edge, initial_lines, range_pin_lines, settle_level)
 from driflash.level import settled_level
 from driflash.ngspice import Session, SimulationError
-from driflash.search import COMPARATORS, TRIM_BITS, TRIM_CODES, BracketError, bisect
+from driflash.search import COMPARATORS, MID_COMPARATOR, TRIM_BITS, TRIM_CODES, BracketError, bisect
 from driflash.workers import run_jobs
 
 UNDER_TEST        = (8, 15)
@@ -31,30 +31,45 @@ THERMOMETER       = "7f"
 # Deck
 # ------------------------------------------------------------------------------
 
+def comparator_lines(k: int, trims: str) -> list[str]:
+    """Comparator k with its reference bank, connected as in the converter."""
+    if k == COMPARATORS:
+        return [f"xcmp{k:02d}   inp{k:02d} inn{k:02d} ck{k:02d} outp{k:02d} outn{k:02d} rng {trims} vtail vpwr vss "
+                "comparator_top"]
+    bank = abs(k - MID_COMPARATOR)
+    sources = f"vrp{k:02d} vrn{k:02d}" if k >= MID_COMPARATOR else f"vrn{k:02d} vrp{k:02d}"
+    return [f"xcmp{k:02d}   inp{k:02d} inn{k:02d} ck{k:02d} outp{k:02d} outn{k:02d} vrp{k:02d} vrn{k:02d} {trims} "
+            "rng vtail vpwr vss comparator",
+            f"xref{k:02d}   {sources} rng vpwr vss reference_bank_{bank}"]
+
+
 def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, options: str = "",
-               start: Mapping[str, float] | None = None) -> Path:
-    """Comparators 8 and 15 with the clock tree, SR latches, tail_bias and 13 tail dummies.
+               start: Mapping[str, float] | None = None, under_test: Sequence[int] = UNDER_TEST) -> Path:
+    """Comparators under test with the clock tree, SR latches, tail_bias and a tail dummy for each other one.
 
     start holds node voltages of tail_bias and its line (as named in the
     tail level bench), which start the run through .ic lines.
     """
+    under_test = tuple(sorted(under_test))
+    left_out = tuple(k for k in range(1, COMPARATORS + 1) if k not in under_test)
     folder = corner.workdir if folder is None else folder
     includes = [ROOT / "circuits" / name for name in
                 ("comparator_top.spice", "sr_latch.spice", "clock_tree.spice", "tail_bias.spice")]
-    trims = {k: " ".join(f"trim{k:02d}_{b}" for b in range(TRIM_BITS)) for k in UNDER_TEST}
-    lines = deck_preamble("comparators 8 and 15 with their loads", corner, includes,
+    trims = {k: " ".join(f"trim{k:02d}_{b}" for b in range(TRIM_BITS)) for k in under_test}
+    title = "comparators 8 and 15" if under_test == UNDER_TEST else f"{len(under_test)} comparators"
+    lines = deck_preamble(f"{title} with their loads", corner, includes,
                           [f".option {options}"] if options else [])
     lines += [
-        *clock_and_level_lines(LEFT_OUT, UNDER_TEST),
+        *clock_and_level_lines(left_out, under_test),
         "* range and trim pins",
         *range_pin_lines(range_b),
     ]
-    for k in UNDER_TEST:
+    for k in under_test:
         for b in range(TRIM_BITS):
             lines += [f"vt{k:02d}_{b}  trims{k:02d}_{b}  0  0",
                       f"rt{k:02d}_{b}  trims{k:02d}_{b}  trim{k:02d}_{b}  {PIN_OHMS}"]
     lines += ["", "* inputs, 50 ohm a side into the input line"]
-    for k in UNDER_TEST:
+    for k in under_test:
         lines += [f"vinp{k:02d}  inp{k:02d}s  0  dc {COMMON_MODE}", f"vinn{k:02d}  inn{k:02d}s  0  dc {COMMON_MODE}",
                   f"rinp{k:02d}  inp{k:02d}s  inp{k:02d}  {SOURCE_OHMS}",
                   f"rinn{k:02d}  inn{k:02d}s  inn{k:02d}  {SOURCE_OHMS}",
@@ -62,11 +77,9 @@ def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, option
     lines += [
         "",
         "* comparators and their SR latches",
-        f"xcmp08   inp08 inn08 ck08 outp08 outn08 vrp08 vrn08 {trims[8]} rng vtail vpwr vss comparator",
-        "xref08   vrp08 vrn08 rng vpwr vss reference_bank_0",
-        f"xcmp15   inp15 inn15 ck15 outp15 outn15 rng {trims[15]} vtail vpwr vss comparator_top",
-        *(f"xsr{k:02d}    outp{k:02d} outn{k:02d} t{k:02d} tb{k:02d} vpwr vss sr_latch" for k in UNDER_TEST),
-        *(f"ct{k:02d}     t{k:02d}   vss  {THERMOMETER}" for k in UNDER_TEST),
+        *(line for k in under_test for line in comparator_lines(k, trims[k])),
+        *(f"xsr{k:02d}    outp{k:02d} outn{k:02d} t{k:02d} tb{k:02d} vpwr vss sr_latch" for k in under_test),
+        *(f"ct{k:02d}     t{k:02d}   vss  {THERMOMETER}" for k in under_test),
         "",
         *initial_lines(start, ""),
         ".end",
@@ -94,18 +107,22 @@ class Comparators(ClockedRun):
     """
 
     def __init__(self, corner: Corner, range_b: bool, folder: Path | None = None, options: str = "",
-                 max_step: float = MAX_STEP, start: Mapping[str, float] | None = None):
+                 max_step: float = MAX_STEP, start: Mapping[str, float] | None = None,
+                 under_test: Sequence[int] = UNDER_TEST):
         folder = corner.workdir if folder is None else folder
-        session = Session(write_deck(corner, range_b, folder, options, start), folder, seed=corner.seed or 1)
+        self.under_test = tuple(sorted(under_test))
+        deck = write_deck(corner, range_b, folder, options, start, self.under_test)
+        session = Session(deck, folder, seed=corner.seed or 1)
         super().__init__(session, corner.vdd, max_step)
         self.range_b = range_b
         self.range_name = "b" if range_b else "a"
 
-        self.save(["time", "v(t08)", "v(t15)", "v(ck15)", "v(vtail)"])
+        clocks = [f"v(ck{k:02d})" for k in self.under_test] if self.under_test != UNDER_TEST else ["v(ck15)"]
+        self.save(["time", *(f"v(t{k:02d})" for k in self.under_test), *clocks, "v(vtail)"])
         self.next_cycle = 0
         self.cycles_run = 0
-        self.trims = {k: 0 for k in UNDER_TEST}
-        self.levels = {k: 0.0 for k in UNDER_TEST}
+        self.trims = {k: 0 for k in self.under_test}
+        self.levels = {k: 0.0 for k in self.under_test}
 
     def close(self) -> None:
         self.session.close()
@@ -134,14 +151,15 @@ class Comparators(ClockedRun):
 
     def set_trims(self, codes: Mapping[int, int]) -> None:
         for k, code in codes.items():
-            if k not in UNDER_TEST or not 0 <= code < TRIM_CODES:
-                raise ValueError(f"trim code {code!r} of comparator {k!r} is not a code of comparators {UNDER_TEST}")
+            if k not in self.under_test or not 0 <= code < TRIM_CODES:
+                raise ValueError(f"trim code {code!r} of comparator {k!r} is not a code of comparators "
+                                 f"{self.under_test}")
         if any(self.trims[k] != code for k, code in codes.items()):
             self.trims.update({k: int(code) for k, code in codes.items()})
             self._drive_trims()
 
     def _drive_trims(self) -> None:
-        for k in UNDER_TEST:
+        for k in self.under_test:
             for b in range(TRIM_BITS):
                 self.session.alter(f"vt{k:02d}_{b}", "dc", self.vdd if self.trims[k] >> b & 1 else 0.0)
 
@@ -174,14 +192,14 @@ class Comparators(ClockedRun):
         return cycle
 
     def decide(self, levels_mv: Sequence[float]) -> list[bool]:
-        """One decision of comparators 8 and 15, in that order, at their levels in mV."""
-        cycle = self.cycle(dict(zip(UNDER_TEST, levels_mv)))
-        return [self.level_at(f"t{k:02d}", edge(cycle) + READ_AFTER_EDGE) for k in UNDER_TEST]
+        """One decision of every comparator under test, in ascending order, at their levels in mV."""
+        cycle = self.cycle(dict(zip(self.under_test, levels_mv)))
+        return [self.level_at(f"t{k:02d}", edge(cycle) + READ_AFTER_EDGE) for k in self.under_test]
 
     def decide_in_one_cycle(self, levels_mv: Sequence[float]) -> list[bool]:
         """As decide, without the cycle one LSB below: the previous decision is the last one asked for."""
-        cycle = self._run_cycle(dict(zip(UNDER_TEST, levels_mv)))
-        return [self.level_at(f"t{k:02d}", edge(cycle) + READ_AFTER_EDGE) for k in UNDER_TEST]
+        cycle = self._run_cycle(dict(zip(self.under_test, levels_mv)))
+        return [self.level_at(f"t{k:02d}", edge(cycle) + READ_AFTER_EDGE) for k in self.under_test]
 
     def decide_one(self, comparator: int, level_mv: float) -> bool:
         """One decision of one comparator; the other keeps its level and is not read."""

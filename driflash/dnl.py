@@ -14,6 +14,7 @@ from typing import Sequence
 
 import numpy as np
 
+from driflash.records import items_of
 from driflash.search import COMPARATORS, MID_COMPARATOR
 
 CSV_HEADER = ("comparator", "trip_mv")
@@ -44,14 +45,7 @@ class Linearity:
 
 def trip_record(trips_mv: Sequence[float]) -> list[float]:
     """Checks a record of 15 trip points in mV, comparator 1 first."""
-    if isinstance(trips_mv, (str, bytes)):
-        raise TripRecordError("trip-point record is a string, not a sequence of numbers")
-    try:
-        items = list(trips_mv)
-    except TypeError:
-        raise TripRecordError(f"trip-point record {trips_mv!r} is not a sequence") from None
-    if len(items) != COMPARATORS:
-        raise TripRecordError(f"trip-point record holds {len(items)} comparators, expected {COMPARATORS}")
+    items = items_of(trips_mv, COMPARATORS, TripRecordError, "trip-point record", "comparators")
 
     trips = []
     for k, value in enumerate(items, start=1):

@@ -217,7 +217,7 @@ class Session:
             for setting in SETTINGS:
                 self.command(setting)
             self.command(f"setseed {seed}")
-            self.command(f"source {deck}")
+            self.source_lines = self.command(f"source {deck}")
         except BaseException:
             self.close()
             raise

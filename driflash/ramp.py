@@ -11,6 +11,8 @@ from typing import Sequence
 
 import numpy as np
 
+from driflash.records import items_of
+
 CODES            = 16
 RAMP_SAMPLES     = 128
 SAMPLES_PER_CODE = RAMP_SAMPLES // CODES
@@ -146,14 +148,7 @@ def record_expected_codes(fast_count: int = FAST_SAMPLES) -> list[int]:
 # ------------------------------------------------------------------------------
 
 def _codes(codes: Sequence[int], length: int, name: str) -> list[int]:
-    if isinstance(codes, (str, bytes)):
-        raise CodeRecordError(f"{name} record is a string, not a sequence of codes")
-    try:
-        items = list(codes)
-    except TypeError:
-        raise CodeRecordError(f"{name} record {codes!r} is not a sequence") from None
-    if len(items) != length:
-        raise CodeRecordError(f"{name} record holds {len(items)} samples, expected {length}")
+    items = items_of(codes, length, CodeRecordError, f"{name} record", "samples")
 
     for i, code in enumerate(items):
         if code is UNKNOWN:

@@ -11,6 +11,8 @@ from typing import Callable, Protocol, Sequence
 
 import numpy as np
 
+from driflash.records import items_of
+
 COMPARATORS       = 15
 MID_COMPARATOR    = 8
 TRIM_BITS         = 6
@@ -53,14 +55,7 @@ def positive(value: float, name: str) -> float:
 
 def per_comparator_mv(values: Sequence[float], name: str) -> list[float]:
     """Checks that values holds exactly one finite number per comparator."""
-    if isinstance(values, (str, bytes)):
-        raise ValueError(f"{name} must be a sequence of {COMPARATORS} numbers, got a string")
-    try:
-        items = list(values)
-    except TypeError:
-        raise ValueError(f"{name} must be a sequence of {COMPARATORS} numbers, got {values!r}") from None
-    if len(items) != COMPARATORS:
-        raise ValueError(f"{name} has {len(items)} entries, expected {COMPARATORS}")
+    items = items_of(values, COMPARATORS, ValueError, name, "entries")
 
     numbers = []
     for k, value in enumerate(items, start=1):
@@ -99,14 +94,7 @@ class _PassLog:
         decisions = self.passes.run(levels, codes)
         self.count += 1
 
-        if isinstance(decisions, (str, bytes)):
-            raise PassError(f"pass {self.count} returned a string instead of {COMPARATORS} decisions")
-        try:
-            decisions = list(decisions)
-        except TypeError:
-            raise PassError(f"pass {self.count} returned {decisions!r} instead of {COMPARATORS} decisions") from None
-        if len(decisions) != COMPARATORS:
-            raise PassError(f"pass {self.count} returned {len(decisions)} decisions, expected {COMPARATORS}")
+        decisions = items_of(decisions, COMPARATORS, PassError, f"the result of pass {self.count}", "decisions")
         for k, decision in enumerate(decisions, start=1):
             if not isinstance(decision, (bool, np.bool_)):
                 raise PassError(f"pass {self.count} decision of comparator {k} is not a boolean: {decision!r}")

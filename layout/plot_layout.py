@@ -4,9 +4,23 @@
 
 import argparse
 import os
+import struct
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
+
+
+def label_png(path: str, text: str) -> None:
+    """Adds a tEXt comment chunk after the header chunk of the PNG at path."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    body = b"Comment\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
+    header_end = 8 + 4 + 4 + 13 + 4
+    with open(path, "wb") as handle:
+        handle.write(data[:header_end] + chunk + data[header_end:])
 
 
 def main():
@@ -16,17 +30,20 @@ def main():
     parser.add_argument("--width", type=int, default=1400)
     parser.add_argument("--hide", default="", help="comma-separated layer/datatype pairs")
     parser.add_argument("--window", default="", help="x1,y1,x2,y2 in um")
+    parser.add_argument("--no-text", action="store_true", help="leave the labels out")
+    parser.add_argument("--comment", default="", help="text of a comment chunk in the PNG")
     args = parser.parse_args()
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "false" if args.no_text else "true")
     view.load_layout(args.gds, 0)
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                               "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
+    if not os.path.exists(properties):
+        raise SystemExit(f"plot_layout.py: no layer properties at {properties}")
+    view.load_layer_props(properties)
     view.max_hier()
 
     # implants and markers only hide the drawing
@@ -51,6 +68,8 @@ def main():
     view.resize(args.width, height)
     view.zoom_box(box)
     view.save_image(args.png, args.width, height)
+    if args.comment:
+        label_png(args.png, args.comment)
 
 
 if __name__ == "__main__":
