@@ -242,17 +242,24 @@ doc/design_notes.rst.
    * - P3
      - The schematic comparators carry no wire load on their regeneration nodes, outputs and
        source nodes, where the drawn cell adds 35.6, 24.9 and 15 fF, and with those loads
-       comparator 15 cannot be trimmed to +175 mV (section 18).
+       comparator 15 cannot be trimmed to +175 mV (section 18). Deleting groups of the extracted
+       wiring showed that the regeneration nodes cost about 90 mV of trip point and the outputs
+       about 50 mV, and with the loads in every schematic comparator the decision in range B took
+       2.38 ns at tt and the trim bench could not bracket range B at ss_cold (section 18.1).
      - high
-     - Estimated wire loads in every comparator, plates and trim derived again with them, and
-       shorter regeneration-node wiring in the drawing. Not done yet.
+     - A drawing with the trim bank folded beside the core and outp and outn routed apart, then
+       estimated wire loads in every comparator and the plates and trim derived again. Not done
+       yet.
      - trimmed_trip, and the converter rows once the loads are in (listed in signoff/pending).
    * - P4
      - The kickback bench's shift grows with the source resistance at 0.26 mV per ohm and does
-       not fall with 2 pF on the input line: it is the pairs' gate current while their source
-       nodes fall, not a kick that a capacitor absorbs (section 17).
+       not fall with 2 pF on the input line. Most of it is common mode: the input devices' gate
+       charge lowers the line's common mode by up to 25 mV behind 50 ohm in every evaluation, and
+       the trip point follows the common mode at 1.04 mV per millivolt. An ideal common-mode clamp
+       still left 0.15 LSB of differential kick (section 17.1).
      - high
-     - A change of the input stage. Not done yet.
+     - A new input stage, whose trip point does not follow the common mode and whose differential
+       gate charge is smaller or neutralized. Not done yet.
      - The kickback row (listed in signoff/pending).
    * - P5
      - A mismatch sample's level line sits about 24 mV from the nominal one, and starting it
@@ -260,3 +267,12 @@ doc/design_notes.rst.
      - medium
      - Each sample starts from its own operating point moved by the nominal line's shift.
      - residual_a and the mismatch rows.
+   * - P6
+     - With the planted bit-4 fault, ngspice stalled in one 5 ns segment of the trim bench's
+       range-A run at ff_hot until the bench's limit, and a worker that died would have held
+       run_jobs for ever (section 14.7).
+     - medium
+     - The stall is a time-step trap of the simulator at one sequence of pauses; the bench's
+       20-minute limit bounds it. run_jobs now fails when a worker dies.
+     - The faults stage and tests/test_workers.py.
+

@@ -50,7 +50,7 @@ reads SIGNOFF PASS is signed off, and this version is not.
 | noise at 85 C (mV rms, estimate from .noise with the level's share) | 0.767 | 0.996 | 0.636 | at most 1.5 | schematic, noise bench |
 | kickback (LSB) | 0.47 | 0.40 | 0.59 | at most 0.1 | schematic, kickback bench |
 | power (mW, range B, the worse) | 3.44 | | | at most 5 | schematic, power bench |
-| trimmed_trip of comparator_top (mV) | 17.62 | 27.62 | 21.38 | at most 4 | extracted, trip bench |
+| trimmed_trip of comparator_top (mV) | 21.38 | 27.62 | 17.62 | at most 4 | extracted, trip bench |
 
 The eight mismatch samples at tt (linearity bench, schematic) gave a range-A DNL of 0.10 to 0.415 LSB
 and a range-B DNL of 0.075 to 0.166 LSB, both met, and a residual trip-point error of 1.9 to 8.1 mV
@@ -79,8 +79,9 @@ over its limit at a carry.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and judges every
 figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed
-off. It also needs ngspice 45 with its shared library, Icarus Verilog, Yosys with read_slang and the
-sky130A kit in $PDK_ROOT.
+off. It also needs ngspice 45 with its shared library, Icarus Verilog, Yosys with read_slang, the
+sky130A kit in $PDK_ROOT, and OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, whose scripts need
+PyYAML (python3-yaml, which .ci/run installs).
 
 On a fresh machine, this runs the main job, the ramp at the typical corner:
 
@@ -102,16 +103,22 @@ in doc/design_notes.rst:
 | make trim-drift | the linearity bench on the eight mismatch samples at -40 C, 1.71 V and 85 C, 1.89 V with the trim words of 27 C and 1.8 V |
 | make cycle-time | the CPU time of one converter cycle under several solver settings |
 | make layout-png | the picture of the comparator_top layout in doc/ |
+| make encoder-bench | the encoder's self-checking bench and reset test in Icarus Verilog |
+| make flow | the encoder through the OpenROAD flow, with its routing and timing figures |
+| make flow-png | the picture of the routed encoder in doc/ |
+| make datasheet-png RUN=... | the datasheet's curves in doc/, from the build/signoff/driflash of a whole run |
 
 ## 3. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file |
-| layout/ | the Magic script that draws comparator_top, and its picture script |
+| layout/ | the Magic script that draws comparator_top, and the picture script of both layouts |
 | rtl/ | the encoder in SystemVerilog, its synthesis script and its SPICE writers |
-| driflash/ | trim search, bisection, DNL and ramp measurements, the single-comparator and converter runs |
-| benches/ | plain ngspice decks (noise, power, startup, stability) |
+| model/ | the real-number SystemVerilog model of the converter, around the encoder's RTL |
+| flow/ | the encoder's OpenROAD flow settings, constraints and timing script |
+| driflash/ | trim search, bisection, DNL, ramp and spectrum measurements, the comparator and converter runs, the model's parameters |
+| benches/ | plain ngspice decks (noise, power, startup, stability) and the encoder's testbench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the design notes |
+| doc/ | the datasheet and its plot script, the design review and the design notes |
 | tests/ | unit tests, with their inputs in tests/cases/ |
