@@ -1,23 +1,40 @@
 // ============================================================================
-// encoder_tb.sv  Self-checking bench and reset test of the encoder
+// encoder_tb.sv  Self-checking bench and reset test of the encoder in the model
 // ============================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
+// The bench runs the real-number model (model/driflash_model.sv) with its
+// encoder, rtl/encoder.sv, as the converter's user sees it: clk and rst_n in,
+// code out. The model's thermometer t[15:1] is forced to the bench's word, so
+// every word reaches the encoder whatever the comparators would decide, and
+// the bench times its words and checks on the model's own cke.
 module encoder_tb;
+
+  import model_parameters::load;
 
   localparam real PERIOD        = 5.0;
   localparam int  RESET_CYCLES  = 4;
   localparam int  SHOWN_ERRORS  = 8;
 
-  logic        cke   = 1'b0;
+  logic        clk   = 1'b0;
   logic        rst_n = 1'b1;
   logic [15:1] t     = '0;
   logic [3:0]  code;
+  logic        cke;
+  string       parameter_path;
 
-  encoder dut (.cke(cke), .rst_n(rst_n), .t(t), .code(code));
+  driflash_model dut (.vin_mv(0.0), .clk(clk), .rst_n(rst_n), .code(code));
 
-  always #(PERIOD / 2) cke = ~cke;
+  assign cke = dut.cke;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  initial begin
+    if (!$value$plusargs("parameters=%s", parameter_path)) $fatal(1, "encoder_tb: no +parameters=FILE");
+    load(parameter_path);
+    force dut.t = t;
+  end
 
   // ---------------------------------------------------------------------------
   // Reference encoder

@@ -29,7 +29,8 @@ The block diagram below shows the signal path.
 
 Every figure below names the run that made it and whether it comes from the schematic, the
 extracted layout or the real-number model. Figures marked "whole run" come from one ``.ci/run`` on a
-clean clone of commit 79bebf4 (section 9 gives its verdict). This version is not signed off.
+clean clone of commit e56d07b, and the agreement figures from the agreement bench in a signoff sim at tt
+(section 9 gives the verdict). This version is not signed off.
 
 2. Pins
 =======
@@ -197,6 +198,12 @@ SFDR.
      - 35.19
      - at least 30
      - model bench
+   * - model trip points against the whole converter, worst of both ranges (mV)
+     - 14.75
+     - not run
+     - not run
+     - at most 2
+     - agreement bench, schematic converter against the model
 
 .. figure:: datasheet_spectrum.png
 
@@ -300,5 +307,8 @@ gives each item's best figure and reason. In short:
   told from it;
 - the extracted comparator_top misses its trimmed trip point, so no converter bench runs it
   extracted;
-- the agreement of the model's trip points with the whole converter's is not measured yet;
+- the model's trip points lie outside the whole converter's by up to 14.75 mV, because the
+  comparators alone, from which the model takes them, do not share the input line whose common mode
+  falls in each evaluation; the model's SNDR therefore stands for a converter whose trip points sit
+  where each comparator's own trim search puts them;
 - the whole run exceeds its CPU budget of 240 CPU minutes.

@@ -1196,7 +1196,7 @@ delay in the logarithm of the overdrive and extends its first segment below 0.25
 at a vanishing overdrive outlasts the high phase and leaves its latch unchanged.
 
 Because every comparator has an input of its own, these trip points carry none of the common-mode
-kick of section 17, which the agreement row is to compare against the whole converter.
+kick of section 17, which the agreement bench measures against the whole converter (section 25).
 
 Most of the bench's time goes to settling the level line. It starts from the tail level bench's
 line, which the fifteen real comparators load slightly differently from the dummies, and took 140 to
@@ -1205,16 +1205,20 @@ line, which the fifteen real comparators load slightly differently from the dumm
 23. Encoder bench
 =================
 
-The encoder bench (benches/encoder_tb.sv, run by driflash/encoderbench.py in Icarus Verilog) drives
-rtl/encoder.sv with every thermometer word, every word one bit away from a thermometer word (196) and
-every word two bits away (1080), and checks each registered code two cke edges later against a
-reference written differently from the RTL: it scans t from the top, fires a line at the top of
-each run of ones with two zeros above it, and merges the fired lines' Gray words as the ROM does. A
-reset in the middle of the run is checked for unknown outputs on every cycle. On the RTL as it stands
-the bench gave no failure and no unknown output (``signoff sim signoff/driflash.toml encoder --corner
-tt``). With the planted fault of the bubble corrector (tests/cases/fault_bubble_corrector.patch
-applied to a copy) it counted 1190 failures. Removing the reset of code or of the thermometer
-register gave 5 and 1 failures, and a reset value of x gave 5 unknown outputs.
+The encoder bench (benches/encoder_tb.sv, run by driflash/encoderbench.py in Icarus Verilog) runs
+the real-number model with ideal parameters on clk and rst_n, and forces the model's thermometer
+t[15:1] to its own words, so that the encoder inside the model, rtl/encoder.sv, sees every
+thermometer word, every word one bit away from a thermometer word (196) and every word two bits away
+(1080). It checks each registered code two edges of the model's cke later against a reference
+written differently from the RTL: it scans t from the top, fires a line at the top of each run of
+ones with two zeros above it, and merges the fired lines' Gray words as the ROM does. A reset in the
+middle of the run is checked for unknown outputs on every cycle. Around the model as it stands the
+bench gave no failure and no unknown output, and with the planted fault of the bubble corrector
+(tests/cases/fault_bubble_corrector.patch applied to a copy) 1190 failures (``signoff sim
+signoff/driflash.toml encoder --corner tt``). On the first version of the bench, which drove
+rtl/encoder.sv alone, removing the reset of code or of the thermometer register gave 5 and 1
+failures, and a reset value of x gave 5 unknown outputs; those three cases were not rerun around
+the model.
 
 24. Encoder flow
 ================
@@ -1230,3 +1234,27 @@ check from rst_n failed by 0.33 ns, which the flow cannot repair. rst_n is relea
 cke, and a register that leaves reset one edge late spoils only the first code after reset, so the
 SDC now bounds its paths by one period from the pin and drops its removal check.
 
+
+25. Agreement of the model with the whole converter
+====================================================
+
+The agreement bench (driflash/agreement.py, ``signoff sim signoff/driflash.toml agreement --corner
+tt``) takes the model's trip points and trim words from the fifteen comparators alone (section 22),
+holds those trim words on the whole converter at the same corner, and bisects its fifteen trip points
+to 0.5 mV from windows centred on the model's. Holding one set of trim words keeps the quantization of
+two trim searches out of the figure. The model bench and the agreement bench share range A's
+comparator runs through the store (driflash/store.py), so a corner pays for them once; the agreement
+bench makes range B's itself. At tt the bench took 20.7 CPU minutes with both ranges' comparator runs
+made in it, 10.1 of them for range B (comparator runs and converter together) and 10.5 for range A.
+
+At tt (schematic) the converter's trip points lie inside the model's: by 14.75 mV at comparator 1
+and 14.25 mV at comparator 15 in range A, falling about linearly to 0.25 mV at comparator 8, and by
+5.6 to 9.3 mV at every comparator but 8 in range B. The figure, trip_error_mv = 14.75 mV against 2 mV,
+misses. Range A's error is a gain error of -8.3 %, and it is the converter's own trim search that
+pays for it: the converter's trim words run from 27 to 36 at tt, where the comparators alone need only
+31 and 32. Each comparator alone drives its own 50 ohm source, where in the converter the fifteen
+share one line, so the converter's input common mode falls by about fifteen times as much during each
+evaluation (section 17.1: 25 mV behind 50 ohm), and the trip points follow the common mode. The
+comparators alone thus carry none of the shared line's kick, which is the same fault as the kickback
+row's. The row stays open in signoff/pending until the input stage holds the common mode (section 17),
+and the model's SNDR stands for comparators whose trip points sit where their own trim search put them.

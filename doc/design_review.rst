@@ -47,7 +47,7 @@ the fix and the test or run that covers it. Findings 7 to 10 come from the secon
        sine stays fixed, so it clips and SNDR reads 23.1 dB.
      - medium
      - The model bench drives -0.5 dBFS of the corner's own full scale.
-     - The sndr row, once the model is built (listed in signoff/pending).
+     - The sndr row at every corner (model bench), met at 25.35 to 25.78 dB.
    * - R5
      - The sign-off run overruns 30 minutes at the assumed CPU time a cycle.
      - high
@@ -128,7 +128,8 @@ findings. A finding whose part is not built yet says so.
        level, which the model's own comparator runs never read.
      - medium
      - The fault exchanges reference_bank_4's range-A plates in circuits/reference_banks.spice.
-     - The fault entry aimed at sndr, built with the model (listed in signoff/pending).
+     - fault_swapped_bank, aimed at sndr: with it the model bench gave 19.72 dB at tt, against
+       25.78 dB without it (signoff sim, model).
    * - R14
      - 28 passes of 15 cycles at 3 s a cycle is 21 CPU minutes for one mismatch sample in one
        session, and the faults run after the specification check.
@@ -195,7 +196,9 @@ findings. A finding whose part is not built yet says so.
      - The tail gates sit on the level permanently and a switch on ck is placed below each
        tail, so the line carries no gate charge. Single-comparator benches load tail_bias with
        comparator_tail_dummy for the comparators left out.
-     - ``make scale`` and the trim bench with the real tail_bias and load.
+     - ``make scale`` and the trim bench with the real tail_bias and load, and the agreement
+       row, which compares the comparators alone with the whole converter (missed, section 25 of
+       doc/design_notes.rst).
    * - R24
      - Noise on the level moves every trip point in proportion, so 1 mV rms on the level is
        about 1 mV rms at comparator 15 in range B.

@@ -18,6 +18,7 @@ from driflash.level import settled_level
 from driflash.ngspice import Session, SimulationError
 from driflash.search import (COMPARATORS, bisect_trip_points, nominal_trip_points, per_comparator_mv, trim_search,
                              trim_words)
+from driflash.store import key_of, program_text, shared
 from driflash.workers import run_jobs
 
 EVERY           = tuple(range(1, COMPARATORS + 1))
@@ -177,6 +178,29 @@ def _job(kind: str, corner: Corner, range_name: str, codes: Sequence[int] | None
     if kind == "corner":
         return corner_job(corner, range_name, codes)
     return noise_job(corner)
+
+
+def without_comments(text: str) -> str:
+    """SPICE text without its comment lines, which name the bench or sample that wrote it."""
+    return "".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith("*"))
+
+
+def characterization_key(corner: Corner, range_name: str) -> str:
+    """Every input of one range's comparator runs at the corner."""
+    circuits = sorted((ROOT / "circuits").glob("*.spice"))
+    return key_of([without_comments(corner.header.read_text()), without_comments(Path(corner.netlist).read_text()),
+                   f"range {range_name}", f"seed {corner.seed}", NOISE_DECK.read_text(),
+                   *(path.read_text() for path in circuits), program_text()])
+
+
+def shared_characterization(corner: Corner, range_name: str) -> tuple[dict, bool]:
+    """characterize(corner, range_name), made once for every bench of the corner; and whether it was read.
+
+    The model bench and the agreement bench both need range A's runs, and
+    signoff runs them at the same time, so the second waits for the first's.
+    """
+    return shared(f"bank_{range_name}", characterization_key(corner, range_name),
+                  lambda: characterize(corner, range_name))
 
 
 def write_parameters(found: Mapping, path: Path) -> Path:

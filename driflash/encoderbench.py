@@ -11,9 +11,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from driflash.model import SOURCES, ideal_parameters, parameters, stimulus, write_model_parameters
+
 ROOT    = Path(__file__).resolve().parent.parent
 BENCH   = ROOT / "benches" / "encoder_tb.sv"
-RTL     = ROOT / "rtl" / "encoder.sv"
+MODEL   = tuple(path for path in SOURCES if path.name != "model_tb.sv")
 TOP     = "encoder_tb"
 MINUTES = 5
 
@@ -82,14 +84,22 @@ def tool(name: str) -> str:
 
 
 def run(folder: Path) -> tuple[dict[str, int], list[str]]:
-    """Compiles and runs the bench in folder; returns what read_counts gives for its output."""
+    """Compiles and runs the bench around the model in folder; returns what read_counts gives for its output.
+
+    The model's comparators get ideal parameters; the bench forces their
+    thermometer, so their decisions never reach the encoder.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / f"{TOP}.vvp"
     log     = folder / f"{TOP}.log"
-    program.unlink(missing_ok=True)
-    log.unlink(missing_ok=True)
+    setup   = folder / "model_parameters.txt"
+    for stale in (program, log, setup):
+        stale.unlink(missing_ok=True)
+    ideal = parameters(ideal_parameters("A"))
+    write_model_parameters(setup, ideal, stimulus(ideal))
 
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-s", TOP, "-o", str(program), str(BENCH), str(RTL)],
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-s", TOP, "-o", str(program), *map(str, MODEL),
+                               str(BENCH)],
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     messages = folder / "iverilog.log"
     messages.write_text(compiled.stdout)
@@ -98,7 +108,7 @@ def run(folder: Path) -> tuple[dict[str, int], list[str]]:
         raise BenchError(f"iverilog failed (exit {compiled.returncode}); see {messages}:\n{first}")
 
     try:
-        done = subprocess.run([tool("vvp"), "-n", str(program)], cwd=folder, stdout=subprocess.PIPE,
+        done = subprocess.run([tool("vvp"), "-n", str(program), f"+parameters={setup}"], cwd=folder, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=60 * MINUTES)
     except subprocess.TimeoutExpired:
         raise BenchError(f"vvp did not finish in {MINUTES} minutes") from None

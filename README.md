@@ -27,16 +27,14 @@ constant, before it uses the codes.
 
 ## 1. Results
 
-The table below gives every row of the specification that has a bench, at the three corners of the
-check, schematic unless the Source column says otherwise. Every figure comes from one `make check`
-on a clean clone of commit 8f0e19d, whose circuits and benches this version keeps; the later changes
-count child processes in the printed CPU lines and shorten the trim bench's time limit, and move no
-figure. Its verdict was SIGNOFF FAIL only because trim_step, newly missed, and the planted trim fault
-that it disarms were not yet listed. A whole `.ci/run` on a clean clone of commit 4428d56, with an
-empty HOME, then gave the same figures and ended SIGNOFF OPEN for both configurations, in 62 minutes
-and 317 CPU minutes on 8 cores. Rows not met,
-and rows whose bench is not built yet, are listed in signoff/pending. Only a run whose last line
-reads SIGNOFF PASS is signed off, and this version is not.
+The table below gives every row of the specification, at the three corners of the check, schematic
+unless the Source column says model, extracted or RTL. Every figure but agreement's comes from one
+whole `.ci/run` on a clean clone of commit e56d07b with an empty HOME, which ended SIGNOFF OPEN for
+both configurations in 66 minutes and 300 CPU minutes on 8 cores; the later commits add the
+agreement bench, share the comparator runs of the model and agreement benches, and run the encoder
+bench around the model, and move no other figure. The agreement row names its own run. Rows not met
+are listed in signoff/pending with their best figures. Only a run whose last line reads SIGNOFF PASS
+is signed off, and this version is not.
 
 | Row | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
@@ -51,6 +49,12 @@ reads SIGNOFF PASS is signed off, and this version is not.
 | kickback (LSB) | 0.47 | 0.40 | 0.59 | at most 0.1 | schematic, kickback bench |
 | power (mW, range B, the worse) | 3.44 | | | at most 5 | schematic, power bench |
 | trimmed_trip of comparator_top (mV) | 21.38 | 27.62 | 17.62 | at most 4 | extracted, trip bench |
+| sndr, range A, 97 MHz at -0.5 dBFS (dB) | 25.78 | 25.35 | 25.70 | at least 23.5 | model, model bench (ideal 4-bit model: 25.90) |
+| sfdr, stretch (dB) | 36.69 | 34.93 | 35.19 | at least 30 | model, model bench (ideal: 35.89) |
+| agreement, model against the whole converter (mV) | 14.75 | not run | not run | at most 2 | schematic and model, agreement bench, signoff sim at tt |
+| encoder_bench, encoder_reset (cycles) | 0, 0 | | | 0 | RTL in the model, Icarus, no corners |
+| route violations of the encoder | 0 | | | 0 | OpenROAD flow, no corners |
+| setup and hold slack of the encoder, 5 % derate (ns) | 1.32, 0.16 | | | at least 0 | OpenROAD flow at its slow and fast Liberty corners |
 
 The eight mismatch samples at tt (linearity bench, schematic) gave a range-A DNL of 0.10 to 0.415 LSB
 and a range-B DNL of 0.075 to 0.166 LSB, both met, and a residual trip-point error of 1.9 to 8.1 mV
@@ -67,12 +71,14 @@ The tail level's own rows (startup, stability) are met at every corner: the leve
 deg of phase margin or more, the line's time constant is 227 to 244 ns, the level carries at most
 0.35 mV rms of noise and departs by at most 0.94 mV from its intended temperature slope.
 
-Three findings of this version are open (doc/design_review.rst, P3 and P4, and doc/design_notes.rst,
-sections 17 to 19). The kickback shift is the input pairs' gate current through the source
+Four findings of this version are open (doc/design_review.rst, P3 and P4, and doc/design_notes.rst,
+sections 17 to 19 and 25). The kickback shift is the input pairs' gate current through the source
 resistance, which no input capacitor removes. The drawn comparator's wiring (35.6 fF on each
 regeneration node, 24.9 fF on each output, 15 fF on each source node) is missing from the schematic,
 so its plates cannot trim it to +175 mV. And range B's trim step at ss_cold sits one bisection step
-over its limit at a carry.
+over its limit at a carry. The agreement row misses for the kickback's reason: the fifteen comparators
+share one input line whose common mode falls in each evaluation, which the comparators alone, from
+which the model takes its trip points, do not see (doc/design_notes.rst, section 25).
 
 
 ## 2. Setting up and running
