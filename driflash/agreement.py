@@ -30,8 +30,16 @@ from driflash.search import COMPARATORS, bisect_trip_points
 from driflash.workers import run_jobs
 
 RANGES      = ("b", "a")   # range B first: range A is usually being made by the model bench meanwhile
-WINDOW_MV   = 4.0
 RESOLUTION  = 0.5
+
+# At the trim condition the converter's trip points lay within 15 mV of the
+# model's at tt, and windows of +-4 mV widened there in a pass or two. Away
+# from it, windows of +-4 mV stopped at comparator 8, which tripped at the
+# lower edge but not at the upper one, at ss_cold in range A and at ff_hot in
+# range B; the cause was not found. With the linearity bench's windows every
+# trip point was bracketed at both, comparator 8's at -7.74 mV at ss_cold,
+# outside the first window (doc/design_notes.rst, section 25).
+TRIM_WINDOW = 4.0
 WIDENINGS   = 4
 
 
@@ -40,7 +48,8 @@ def converter_trips(corner: Corner, range_name: str, centres_mv: Sequence[float]
     corner = benches.range_corner(corner, range_name)
     bias = benches.converter_start(corner, range_name == "b")
     with cosim_messages(corner.workdir), Converter(corner, range_name == "b", bias=bias) as converter:
-        found = bisect_trip_points(converter, centres_mv, WINDOW_MV, RESOLUTION, limit_mv=10 * LSB_MV[range_name],
+        window = TRIM_WINDOW if corner.at_trim_condition else benches.CORNER_WINDOW[range_name]
+        found = bisect_trip_points(converter, centres_mv, window, RESOLUTION, limit_mv=10 * LSB_MV[range_name],
                                    trims=trims, max_widenings=WIDENINGS)
         return {"trips_mv": list(found.trip_points_mv), "widened": list(found.widened),
                 "drift": converter.level_drift(), "cycles": converter.cycles_run}
