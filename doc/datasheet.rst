@@ -29,8 +29,7 @@ The block diagram below shows the signal path.
 
 Every figure below names the run that made it and whether it comes from the schematic, the
 extracted layout or the real-number model. Figures marked "whole run" come from one ``.ci/run`` on a
-clean clone of commit e56d07b, and the agreement figures from the agreement bench in a signoff sim at tt
-(section 9 gives the verdict). This version is not signed off.
+clean clone of commit ac6648e (section 9 gives its verdict). This version is not signed off.
 
 2. Pins
 =======
@@ -200,8 +199,8 @@ SFDR.
      - model bench
    * - model trip points against the whole converter, worst of both ranges (mV)
      - 14.75
-     - not run
-     - not run
+     - 15.08
+     - 18.13
      - at most 2
      - agreement bench, schematic converter against the model
 
@@ -307,7 +306,7 @@ gives each item's best figure and reason. In short:
   told from it;
 - the extracted comparator_top misses its trimmed trip point, so no converter bench runs it
   extracted;
-- the model's trip points lie outside the whole converter's by up to 14.75 mV, because the
+- the model's trip points lie outside the whole converter's by up to 18.13 mV, because the
   comparators alone, from which the model takes them, do not share the input line whose common mode
   falls in each evaluation; the model's SNDR therefore stands for a converter whose trip points sit
   where each comparator's own trim search puts them;

@@ -1258,3 +1258,13 @@ evaluation (section 17.1: 25 mV behind 50 ohm), and the trip points follow the c
 comparators alone thus carry none of the shared line's kick, which is the same fault as the kickback
 row's. The row stays open in signoff/pending until the input stage holds the common mode (section 17),
 and the model's SNDR stands for comparators whose trip points sit where their own trim search put them.
+
+In the whole run on commit ac6648e the bench gave 14.75 mV at tt, 15.08 mV at ss_cold (comparator 5,
+range A) and 18.13 mV at ff_hot (comparator 12, range B), each with the converter's trip points
+inside the model's, in 13.2, 19.5 and 19.8 CPU minutes with range A's comparator runs read from the
+model bench's store entry. In the first whole run, on commit cd4bcad, the converter's windows were
++-4 mV at every corner, and at ss_cold in range A and ff_hot in range B comparator 8 tripped at the
+lower edge of its window but not at the upper one, so the bisection stopped with no figure; the cause
+was not found. The corners away from the trim condition now start from the linearity bench's
+windows (+-10 mV in range A, +-16 mV in range B), with which a run of the converter alone on the
+same trim words bisected comparator 8 to -7.74 mV at ss_cold in range A.

@@ -28,11 +28,9 @@ constant, before it uses the codes.
 ## 1. Results
 
 The table below gives every row of the specification, at the three corners of the check, schematic
-unless the Source column says model, extracted or RTL. Every figure but agreement's comes from one
-whole `.ci/run` on a clean clone of commit e56d07b with an empty HOME, which ended SIGNOFF OPEN for
-both configurations in 66 minutes and 300 CPU minutes on 8 cores; the later commits add the
-agreement bench, share the comparator runs of the model and agreement benches, and run the encoder
-bench around the model, and move no other figure. The agreement row names its own run. Rows not met
+unless the Source column says model, extracted or RTL. Every figure comes from one whole `.ci/run`
+on a clean clone of commit ac6648e with an empty HOME, which ended SIGNOFF OPEN for both
+configurations in 77 minutes and 376 CPU minutes on 8 cores. Rows not met
 are listed in signoff/pending with their best figures. Only a run whose last line reads SIGNOFF PASS
 is signed off, and this version is not.
 
@@ -51,7 +49,7 @@ is signed off, and this version is not.
 | trimmed_trip of comparator_top (mV) | 21.38 | 27.62 | 17.62 | at most 4 | extracted, trip bench |
 | sndr, range A, 97 MHz at -0.5 dBFS (dB) | 25.78 | 25.35 | 25.70 | at least 23.5 | model, model bench (ideal 4-bit model: 25.90) |
 | sfdr, stretch (dB) | 36.69 | 34.93 | 35.19 | at least 30 | model, model bench (ideal: 35.89) |
-| agreement, model against the whole converter (mV) | 14.75 | not run | not run | at most 2 | schematic and model, agreement bench, signoff sim at tt |
+| agreement, model against the whole converter (mV) | 14.75 | 15.08 | 18.13 | at most 2 | schematic and model, agreement bench |
 | encoder_bench, encoder_reset (cycles) | 0, 0 | | | 0 | RTL in the model, Icarus, no corners |
 | route violations of the encoder | 0 | | | 0 | OpenROAD flow, no corners |
 | setup and hold slack of the encoder, 5 % derate (ns) | 1.32, 0.16 | | | at least 0 | OpenROAD flow at its slow and fast Liberty corners |
