@@ -159,7 +159,7 @@ was 0.10 to 0.415 LSB in range A and 0.075 to 0.166 LSB in range B, and the resi
 
 The trip point of comparator 15, trimmed at 27 C and 1.8 V and held, stays within -1.44 to +2.00 %
 of its value over -40 to 85 C and 1.71 to 1.89 V at tt, ss and ff in both ranges (``make scale``,
-schematic, with the circuits of this version; doc/design_notes.rst section 21). That is the
+schematic, on the circuits of commit 8f0e19d, which no later commit changed; doc/design_notes.rst section 21). That is the
 converter's gain error over supply and temperature.
 
 .. figure:: datasheet_linearity.png
@@ -190,19 +190,19 @@ SFDR.
      - 25.35
      - 25.70
      - at least 23.5
-     - model bench
+     - whole run, model bench
    * - SFDR (dB)
      - 36.69
      - 34.93
      - 35.19
      - at least 30
-     - model bench
+     - whole run, model bench
    * - model trip points against the whole converter, worst of both ranges (mV)
      - 14.75
      - 15.08
      - 18.13
      - at most 2
-     - agreement bench, schematic converter against the model
+     - whole run, agreement bench, schematic converter against the model
 
 .. figure:: datasheet_spectrum.png
 
@@ -230,10 +230,10 @@ edge n+2 to just after edge n+3, and a host captures it on edge n+3.
      - whole run, trim bench, schematic
    * - encoder worst setup slack, 5 % derate
      - 1.32 ns
-     - flow bench, routed encoder at ss -40 C 1.60 V
+     - whole run, flow bench, routed encoder at ss -40 C 1.60 V
    * - encoder worst hold slack, 5 % derate
      - 0.16 ns
-     - flow bench, routed encoder at ss -40 C 1.60 V
+     - whole run, flow bench, routed encoder at ss -40 C 1.60 V
 
 7. Trim
 =======

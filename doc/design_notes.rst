@@ -1154,7 +1154,7 @@ follows its resistors. The whole target took 17.5 minutes and 46 CPU minutes.
 21. Reference scale of this version
 ===================================
 
-``make scale`` ran on this version (schematic, transistor tail_bias with its clocked load, comparator
+``make scale`` ran on the circuits of commit 8f0e19d, which no later commit changed (schematic, transistor tail_bias with its clocked load, comparator
 15 trimmed at 27 C and 1.8 V for each process and then held, bisected to 0.25 mV; 46 minutes on three
 workers, 115 CPU minutes). Every point lies within the targets of +-3.5 % in range A and +-4.5 % in
 range B.
@@ -1253,8 +1253,9 @@ and 14.25 mV at comparator 15 in range A, falling about linearly to 0.25 mV at c
 misses. Range A's error is a gain error of -8.3 %, and it is the converter's own trim search that
 pays for it: the converter's trim words run from 27 to 36 at tt, where the comparators alone need only
 31 and 32. Each comparator alone drives its own 50 ohm source, where in the converter the fifteen
-share one line, so the converter's input common mode falls by about fifteen times as much during each
-evaluation (section 17.1: 25 mV behind 50 ohm), and the trip points follow the common mode. The
+share one line, so the converter's input common mode should fall by about fifteen times as much
+during each evaluation (section 17.1 measured 25 mV behind 50 ohm in the converter; the dip of a
+comparator alone was not measured), and the trip points follow the common mode. The
 comparators alone thus carry none of the shared line's kick, which is the same fault as the kickback
 row's. The row stays open in signoff/pending until the input stage holds the common mode (section 17),
 and the model's SNDR stands for comparators whose trip points sit where their own trim search put them.

@@ -12,9 +12,10 @@ holds the same trim words on the whole converter at the same corner, with
 the encoder through d_cosim, bisects its fifteen trip points to 0.5 mV from
 a window centred on the model's, and prints the worst difference of either
 range. Holding the model's trim words keeps the trim search's own
-quantization out of the figure, so that what remains is what the fifteen
-comparators alone leave out: the shared input line and its common-mode
-kick, the shared clock leaves and the level line under one load.
+quantization out of the figure. The comparators alone already share the
+clock tree and tail_bias's line, as in the converter, so what remains is
+what they leave out: the one input line that the fifteen share, with its
+wire load and its common-mode kick, and the encoder on t[15:1].
 """
 
 from __future__ import annotations

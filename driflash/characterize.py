@@ -18,7 +18,7 @@ from driflash.level import settled_level
 from driflash.ngspice import Session, SimulationError
 from driflash.search import (COMPARATORS, bisect_trip_points, nominal_trip_points, per_comparator_mv, trim_search,
                              trim_words)
-from driflash.store import key_of, program_text, shared
+from driflash.store import key_of, program_text, shared, without_comments
 from driflash.workers import run_jobs
 
 EVERY           = tuple(range(1, COMPARATORS + 1))
@@ -178,11 +178,6 @@ def _job(kind: str, corner: Corner, range_name: str, codes: Sequence[int] | None
     if kind == "corner":
         return corner_job(corner, range_name, codes)
     return noise_job(corner)
-
-
-def without_comments(text: str) -> str:
-    """SPICE text without its comment lines, which name the bench or sample that wrote it."""
-    return "".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith("*"))
 
 
 def characterization_key(corner: Corner, range_name: str) -> str:

@@ -29,7 +29,7 @@ from driflash.clocked import (ROOT, ClockedRun, Corner, clock_and_level_lines, d
                               range_pin_lines, settle_level)
 from driflash.ngspice import Session, SimulationError
 from driflash.search import COMPARATORS
-from driflash.store import key_of, program_text, shared
+from driflash.store import key_of, program_text, shared, without_comments
 
 CIRCUITS  = ROOT / "circuits"
 MAX_STEP  = 100e-12
@@ -46,7 +46,7 @@ def nominal_header(text: str) -> str:
     The comment lines name the corner or sample, so two headers of the same
     models would otherwise differ.
     """
-    text = "".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith("*"))
+    text = without_comments(text)
     text, switches = re.subn(r"(?im)^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+", r"\g<1>0", text)
     text, seeds = re.subn(r"(?im)^(\.option\s+(?:.*\s)?seed\s*=\s*)\d+", r"\g<1>1", text)
     if switches != 1 or seeds != 1:

@@ -35,6 +35,11 @@ def key_of(parts: Iterable[str | bytes]) -> str:
     return digest.hexdigest()
 
 
+def without_comments(text: str) -> str:
+    """SPICE text without its comment lines, which name the bench or sample that wrote it, for a key."""
+    return "".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith("*"))
+
+
 def program_text() -> str:
     """The source of every module of the package, so that a changed search is never read from the store."""
     return "".join(path.read_text() for path in sorted((ROOT / "driflash").glob("*.py")))

@@ -4,7 +4,8 @@
 
 from pathlib import Path
 
-from driflash.characterize import characterization_key, without_comments
+from driflash.characterize import characterization_key
+from driflash.store import without_comments
 from driflash.clocked import Corner
 
 

@@ -28,7 +28,8 @@ constant, before it uses the codes.
 ## 1. Results
 
 The table below gives every row of the specification, at the three corners of the check, schematic
-unless the Source column says model, extracted or RTL. Every figure comes from one whole `.ci/run`
+unless the Source column says model, extracted or RTL. Every figure of the table, of the mismatch
+paragraph and of the tail level's paragraph below comes from one whole `.ci/run`
 on a clean clone of commit ac6648e with an empty HOME, which ended SIGNOFF OPEN for both
 configurations in 77 minutes and 376 CPU minutes on 8 cores. Rows not met
 are listed in signoff/pending with their best figures. Only a run whose last line reads SIGNOFF PASS
@@ -62,7 +63,8 @@ sigma of 9.3 mV over the eight samples (comparator 8, stretch row).
 
 `make scale` holds comparator 15 within -1.44 to +2.00 % of its 27 C, 1.8 V trip point over -40 to
 85 C and 1.71 to 1.89 V at tt, ss and ff in both ranges, with the transistor tail level and the trim
-held (schematic, doc/design_notes.rst, section 21), against +-3.5 % and +-4.5 %.
+held (schematic, on the circuits of commit 8f0e19d, which no later commit changed; doc/design_notes.rst,
+section 21), against +-3.5 % and +-4.5 %.
 
 The tail level's own rows (startup, stability) are met at every corner: the level settles within
 20.8 us of a supply ramp with no failure to start, tail_bias draws at most 58 uA, its loops hold 67
