@@ -987,7 +987,7 @@ Even with the common mode held ideally the differential kick leaves 3.75 mV, 0.1
 needs both a trip point that does not follow the input common mode (a reference that scales with the
 pair's threshold rather than with the common mode) and a smaller or neutralized differential gate
 charge. That is a new input stage; the row stays open in signoff/pending with this analysis and the
-attempts of sections 10 and 17.
+attempts of sections 10, 17 and 26.
 
 18. Wire loads of the drawn comparator
 ======================================
@@ -1269,3 +1269,120 @@ lower edge of its window but not at the upper one, so the bisection stopped with
 was not found. The corners away from the trim condition now start from the linearity bench's
 windows (+-10 mV in range A, +-16 mV in range B), with which a run of the converter alone on the
 same trim words bisected comparator 8 to -7.74 mV at ss_cold in range A.
+
+26. Common-mode charge return
+=============================
+
+Section 17.1 found that the kick is mostly the common mode: each evaluation draws the gate charge of
+the 30 input devices from the shared line while the pair integrates. The charge can be handed back
+at the same moment by a device whose channel vanishes as the input device's forms. The circuit tried
+gives each side of every comparator a small inverter on its source node (pfet 1 / 0.15 um, nfet
+0.5 / 0.15 um) driving the source and drain of an lvt dummy whose gate is that side's input. In the
+reset phase the source node sits at VDD, the inverter's output is low and the dummy's channel holds
+gate charge from the line. When the source node falls past mid-supply, just before the input device
+turns on, the inverter's output rises, the dummy's channel empties, and its gate charge goes back to
+the line as the input device draws its own; in the reset phase the two swap back. The dummy follows
+its own side's source node, so the return keeps the time and the side of each device's draw, and
+being lvt like the pair it follows the same threshold over the corners.
+
+It is not in the design: the trim bench at ff_hot stalled with it (section 26.1). The circuit, with
+comparator_top's drawing carrying it (DRC and LVS clean, 7354 um2 against 6710 um2), is kept on the
+git branch charge-return.
+
+The dummy's width was chosen on the kickback bench (``signoff sim signoff/driflash.toml kickback
+--corner tt``, schematic), run in copies of the project with the dummy at each width. In these copies
+the six new devices had no drain areas (ad, as, pd, ps):
+
+.. list-table:: Kickback against the dummy's width (kickback bench, schematic, range A)
+   :header-rows: 1
+
+   * - dummy width
+     - corner
+     - trip point at 100 / 10 ohm after -200 mV (mV)
+     - shift_lsb
+   * - none (the design)
+     - tt
+     - 175.38 / 187.13
+     - 0.47
+   * - none (the design)
+     - ss_cold
+     - 177.13 / 185.38
+     - 0.40
+   * - 2 um
+     - tt
+     - 175.38 / 182.38
+     - 0.28
+   * - 3 um
+     - tt
+     - 172.13 / 175.13
+     - 0.12
+   * - 3.5 um
+     - tt
+     - 173.88 / 175.38
+     - 0.07
+   * - 3.5 um
+     - ss_cold
+     - 182.13 / 183.38
+     - 0.05
+   * - 3.5 um
+     - ff_hot
+     - 178.38 / 180.13
+     - 0.07
+   * - 4 um
+     - tt
+     - 173.38 / 171.38
+     - 0.08
+   * - 4 um
+     - ss_cold
+     - 182.88 / 180.13
+     - 0.12
+   * - 4 um
+     - ff_hot
+     - 176.63 / 175.38
+     - 0.05
+   * - 6 um
+     - tt
+     - 173.13 / 164.13
+     - 0.36
+   * - 8 um
+     - tt
+     - 176.13 / 160.88
+     - 0.65
+
+The shift between the two sources changes sign between 3.5 and 4 um, where the returned charge
+matches the drawn one. With 3.5 um and the drain areas given, on the project itself (schematic):
+
+- kickback bench: 0.02 LSB at tt and 0.03 LSB at ff_hot, but 0.17 LSB at ss_cold, where the trip
+  point after +200 mV lay 4.25 mV below that after -200 mV behind 10 ohm, a memory that the copy
+  without drain areas did not show (183.38 mV after either sample);
+- the converter's own trim words fell from 27 to 36 to 30 to 33 at tt, so its trip points came near
+  those of the comparators alone, as section 25 expected: the agreement bench at tt gave 1.75 mV in
+  range A (against 14.75 mV) and 5.88 mV in range B, a trip_error_mv of 5.875 mV against 2 mV;
+- trim bench at tt 90.53 mV reach, 5.25 mV step,
+  1.394 ns; at ss_cold 63.09 mV, 6.00 mV and 2.34 ns; ramp bench at ss_cold 3 range-A errors
+  against 4;
+- the extracted comparator_top's trimmed trip point missed by 19.4 to 28.1 mV, against 17.6 to
+  27.6 mV.
+
+In the copies without drain areas, the power bench gave 3.58 mW at tt against 3.44 mW, and the
+kickback bench's CPU at ss_cold, run beside three other benches, rose from 534 to 573 s.
+
+26.1 The trim bench stalled at ff_hot
+-------------------------------------
+
+With the charge return the trim bench at ff_hot did not finish in its 20 minutes: range A's session
+stopped advancing in its fifth cycle, between 27 and 28 ns, around the falling clock edge, where the
+source nodes are reset and the dummies' channels form again. Its deck, run in batch ngspice with the
+same pauses (at 2.8, 9.1, 14.1, 19.1 and 24.1 ns and on), stalled at the same point, and went through
+to 60 ns in 6.6 s of CPU without the pauses, so it is the time-step trap of section 14.7 again. One
+change at a time, on that reproduction: the dummies and inverters without drain areas, or the
+trapezoidal rule replaced by Gear's, went through; an inverter nfet of 0.42 um or a pfet of
+0.84 um stalled; an inverter nfet of 0.5 / 0.3 um went through. With that nfet on the project, the
+trim bench at ff_hot stalled again, later, in range A at 2.4491 us, and the kickback bench gave 0.02,
+0.27 and 0.12 LSB at tt, ss_cold and ff_hot, its ss_cold figure from a 6.75 mV difference between the
+previous samples behind 100 ohm. Each small change of the new devices moved both the stall and the
+previous-sample figures at ss_cold, so neither is a property of the circuit that was found; the
+figures at ss_cold scatter by some millivolts at the converter's 100 ps largest step (section 12).
+The charge return waits for a way of running the benches that no pause sequence stalls, and for
+the converter's step to be chosen again at ss_cold.
+

@@ -24,10 +24,10 @@ import time
 from typing import Sequence
 
 from driflash import benches
-from driflash.characterize import LSB_MV, shared_characterization
+from driflash.characterize import shared_characterization
 from driflash.clocked import Corner, corner_from_environment
 from driflash.converter import Converter, cosim_messages
-from driflash.search import COMPARATORS, bisect_trip_points
+from driflash.search import COMPARATORS, LSB_MV, bisect_trip_points
 from driflash.workers import run_jobs
 
 RANGES      = ("b", "a")   # range B first: range A is usually being made by the model bench meanwhile

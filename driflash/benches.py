@@ -17,12 +17,11 @@ from driflash import dnl, ramp
 from driflash.clocked import ROOT, Corner, corner_from_environment, trim_condition
 from driflash.level import settled_level, shifted_start
 from driflash.converter import Converter, cosim_messages
-from driflash.search import (COMPARATORS, DEFAULT_TRIM, MID_COMPARATOR, bisect, bisect_trip_points, nominal_trip_points,
-                             trim_search)
+from driflash.search import (COMPARATORS, DEFAULT_TRIM, LSB_MV, MID_COMPARATOR, bisect, bisect_trip_points,
+                             nominal_trip_points, trim_search)
 from driflash.store import key_of, program_text, shared
 from driflash.workers import run_jobs
 
-LSB_MV          = {"a": 25.0, "b": 50.0}
 TRIM_WINDOW     = 8.0
 CORNER_WINDOW   = {"a": 10.0, "b": 16.0}
 

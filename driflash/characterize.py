@@ -16,13 +16,12 @@ from driflash.clocked import PERIOD, ROOT, Corner, crossing, edge, trim_conditio
 from driflash.comparators import READ_AFTER_EDGE, Comparators
 from driflash.level import settled_level
 from driflash.ngspice import Session, SimulationError
-from driflash.search import (COMPARATORS, bisect_trip_points, nominal_trip_points, per_comparator_mv, trim_search,
-                             trim_words)
+from driflash.search import (COMPARATORS, LSB_MV, bisect_trip_points, nominal_trip_points, per_comparator_mv,
+                             trim_search, trim_words)
 from driflash.store import key_of, program_text, shared, without_comments
 from driflash.workers import run_jobs
 
 EVERY           = tuple(range(1, COMPARATORS + 1))
-LSB_MV          = {"a": 25.0, "b": 50.0}
 HALF_STEP_MV    = 2.5
 TRIP_WINDOW     = {True: 4.0, False: 10.0}
 RESOLUTION      = 0.25

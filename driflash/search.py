@@ -20,6 +20,9 @@ TRIM_CODES        = 1 << TRIM_BITS
 DEFAULT_TRIM      = 32
 TRIM_SEARCH_PASSES = TRIM_BITS + 1
 
+# One LSB of each range, in mV of differential input.
+LSB_MV            = {"a": 25.0, "b": 50.0}
+
 
 # ------------------------------------------------------------------------------
 # Pass interface
