@@ -1287,7 +1287,21 @@ being lvt like the pair it follows the same threshold over the corners.
 
 It is not in the design: the trim bench at ff_hot stalled with it (section 26.1). The circuit, with
 comparator_top's drawing carrying it (DRC and LVS clean, 7354 um2 against 6710 um2), is kept on the
-git branch charge-return.
+git branch charge-return. Its six devices, added to the comparator subcircuit, were:
+
+.. code-block:: spice
+
+   xnip   vrpb   vrp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+   xnin   vrpb   vrp    vss    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+   xnnp   vrnb   vrn    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+   xnnn   vrnb   vrn    vss    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+   xmdp   vrpb   vinp   vrpb   vss  sky130_fd_pr__nfet_01v8_lvt w=3.5   l=0.3   ad=1.015 as=1.015 pd=7.58 ps=7.58
+   xmdn   vrnb   vinn   vrnb   vss  sky130_fd_pr__nfet_01v8_lvt w=3.5   l=0.3   ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+In layout/comparator_top.tcl each core half took the inverter of its own side (pfet beside the
+source-node reset, nfet after the p-tap) and one 1.75 um finger of each dummy next to the input
+pair's dummies, and place_row let a gate whose net has a metal2 bus drop along its gate column to
+that bus through a via1, as the inverters' gates on vrp and vrn need.
 
 The dummy's width was chosen on the kickback bench (``signoff sim signoff/driflash.toml kickback
 --corner tt``, schematic), run in copies of the project with the dummy at each width. In these copies
