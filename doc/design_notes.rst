@@ -858,6 +858,47 @@ minutes is not met, and is listed as ci_time in signoff/pending. The whole ``.ci
 comparator_top, 38 for the specification check of driflash and 20 for its planted trim fault, whose
 ff_hot run met the bench's new 20-minute limit.
 
+The whole ``.ci/run`` of commit 60117c2 on a clean clone took 132 minutes and 634 CPU minutes, against
+77 and 376 for commit ac6648e with the same circuits. Its cpu_s lines (seconds, schematic):
+
+.. list-table:: CPU of the benches, seconds (``.ci/run``, commit 60117c2, schematic)
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ramp
+     - 1297
+     - 1351
+     - 1371
+   * - linearity (tt samples 1 to 8: 1128 to 1249)
+     - 1246
+     - 1385
+     - 1276
+   * - kickback
+     - 413
+     - 427
+     - 489
+   * - trim
+     - 357
+     - 374
+     - 432
+   * - model
+     - 863
+     - 1494
+     - 2022
+   * - agreement
+     - 1449
+     - 2218
+     - 2268
+
+Every bench took 1.65 to 1.9 times its CPU of the run on ac6648e (the model bench at ff_hot 1101 s
+then), and the kickback bench at tt took 310 s alone on this machine against 412 s in the run, so
+the rise comes from the machine's speed with every core busy, not from the project. The planted faults
+took 46 minutes: the swapped-bank fault's model runs (829, 1389 and 1989 s) and the trim fault's
+stalled run at ff_hot.
+
 14.7 The planted trim fault's stalled run
 -----------------------------------------
 
