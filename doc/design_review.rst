@@ -263,8 +263,9 @@ doc/design_notes.rst.
      - high
      - A new input stage, whose trip point does not follow the common mode and whose differential
        gate charge is smaller or neutralized. Not done yet. Dummies that hand the gate charge back,
-       switched from each source node, gave 0.02 LSB at tt but stalled the trim bench at ff_hot in a
-       simulator time-step trap and are not in the design (design notes, section 26).
+       switched from each source node, gave 0.02 LSB at tt (schematic, kickback bench) but stalled
+       the trim bench at ff_hot in a simulator time-step trap and are not in the design (design
+       notes, section 26).
      - The kickback row (listed in signoff/pending).
    * - P5
      - A mismatch sample's level line sits about 24 mV from the nominal one, and starting it

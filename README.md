@@ -74,14 +74,14 @@ deg of phase margin or more, the line's time constant is 227 to 244 ns, the leve
 Four findings of this version are open (doc/design_review.rst, P3 and P4, and doc/design_notes.rst,
 sections 17 to 19 and 25). The kickback shift is the input pairs' gate current through the source
 resistance, which no input capacitor removes; dummies that hand that charge back gave 0.02, 0.17 and
-0.03 LSB at tt, ss_cold and ff_hot, but stalled the trim bench at ff_hot in a simulator time-step
-trap, so they wait on the branch charge-return (section 26). The drawn comparator's wiring (35.6 fF on
-each regeneration node, 24.9 fF on each output, 15 fF on each source node) is missing from the
-schematic, so its plates cannot trim it to +175 mV. And range B's trim step at ss_cold sits one
-bisection step over its limit at a carry. The agreement row misses for the kickback's reason: the
-fifteen comparators share one input line whose common mode falls in each evaluation, which the
-comparators alone, from which the model takes its trip points, do not see (doc/design_notes.rst,
-section 25).
+0.03 LSB at tt, ss_cold and ff_hot (schematic, kickback bench run on that circuit), but stalled the
+trim bench at ff_hot in a simulator time-step trap, so they wait on the branch charge-return (section
+26). The drawn comparator's wiring (35.6 fF on each regeneration node, 24.9 fF on each output, 15 fF
+on each source node) is missing from the schematic, so its plates cannot trim it to +175 mV. And range
+B's trim step at ss_cold sits one bisection step over its limit at a carry. The agreement row misses
+for the kickback's reason: the fifteen comparators share one input line whose common mode falls in
+each evaluation, which the comparators alone, from which the model takes its trip points, do not see
+(doc/design_notes.rst, section 25).
 
 
 ## 2. Setting up and running
