@@ -915,6 +915,10 @@ itself is regular (comparator 8, range A: -67.3 mV on code 15 and -105.4 mV on c
 step that the fault must show). The bench's 20-minute limit bounds the stall, and the fault stage
 still spends that limit.
 
+With KLU in the comparator decks and the tail switch nodes started (section 27), the same faulted
+bench went through at ff_hot in 467 s of CPU; the trap was not understood, only no longer met on this
+sequence of pauses, so the bench's limit stays.
+
 A worker process that died would also have held the bench for ever, because multiprocessing.Pool
 waits for a lost task's result. run_jobs now runs its jobs through a ProcessPoolExecutor, which fails
 the run when a worker dies (tests/test_workers.py).
@@ -1241,7 +1245,8 @@ kick of section 17, which the agreement bench measures against the whole convert
 
 Most of the bench's time goes to settling the level line. It starts from the tail level bench's
 line, which the fifteen real comparators load slightly differently from the dummies, and took 140 to
-200 cycles to settle in each session, against about 30 cycles for the search and bisection.
+200 cycles to settle in each session, against about 30 cycles for the search and bisection. Section 27
+found the cause in the start of the tail switch nodes and cut the settling to about 80 cycles at tt.
 
 23. Encoder bench
 =================
@@ -1441,3 +1446,78 @@ figures at ss_cold scatter by some millivolts at the converter's 100 ps largest 
 The charge return waits for a way of running the benches that no pause sequence stalls, and for
 the converter's step to be chosen again at ss_cold.
 
+
+27. Start and solver of the comparator benches
+==============================================
+
+The comparator benches (trim, trip, and the fifteen comparators alone of the model and agreement
+benches) cost more a cycle than the whole converter, and the bank of fifteen spent most of its cycles
+waiting for the level line (section 22). Two causes were found and mended; the converter's own
+sessions are unchanged.
+
+**Solver.** The comparator decks used ngspice's default Sparse solver, the converter KLU. The deck of
+the fifteen comparators alone (model bench, tt, range A), run for 20 cycles in batch ngspice at the
+50 ps largest step beside two other runs, took 92.8 s of analysis with Sparse and 63.2 s with KLU,
+with the same 2503 accepted time points and 10164 against 10165 iterations; the factor and solve time
+fell from 21.7 to 6.0 s, and device evaluation (50 to 64 s) is the rest. The comparator decks now ask
+for KLU (driflash/comparators.py).
+
+**Start of the tail switch nodes.** Every comparator bench started from the tail level bench's
+settled line and tail_bias nodes, and its line then fell by about 0.75 mV in the first evaluation and
+came back over some 200 cycles. The tail level bench itself, started from its own settled nodes, did
+the same (802.05 mV, then 801.27 mV at cycle 1, 801.91 mV at cycle 35, tt, range A), so the cause lay
+in the start, not in the comparators' load: the switch node between each tail and its ck switch
+(tsp, tsn) sits at its periodic value before the sampling edge, but the operating point, with ck low,
+puts it at the switch's leakage balance, and the first edge then takes a different charge through the
+tail's gate capacitance. With the dummies' switch nodes also given by .ic, the level bench's line
+moved from 802.00 mV at cycle 1 to 801.97 mV at cycle 10 and 802.01 mV at cycle 35; with every other
+node of the bench given as well, the same to 0.1 uV, so no other node matters. The level bench now
+stores each dummy's switch nodes, and the comparator decks start the switch nodes of every comparator
+and dummy from them, except comparator 15's, whose netlist may be the extracted cell.
+
+On the fifteen comparators alone (tt, range A, the same machine and load) the line now falls by
+0.27 mV instead of 0.75 mV, to 801.87 mV at cycle 20, and meets the settling test of section 12 at
+cycle 80; a cycle costs about 3.1 s against 4.0 s before. The benches, each run with
+``signoff sim signoff/driflash.toml BENCH --corner C`` on the working tree beside up to three other
+runs, against the whole run of commit 60117c2 (section 14.6, with every core busy):
+
+.. list-table:: Comparator benches before and after, schematic
+   :header-rows: 1
+
+   * - bench, corner
+     - cycles (range A / B)
+     - CPU (s)
+     - figures
+   * - trim, tt
+     - 418 / 354, were 412 / 414
+     - 335, was 357
+     - 90.78 mV reach, 5.25 mV step, as before
+   * - trim, ss_cold
+     - 362 / 372, were 422 / 429
+     - 270, was 374
+     - 62.81 mV reach (was 62.97), 6.19 mV step at the same 31 to 32 carry of comparator 8 (was 6.06)
+   * - trim, ff_hot
+     - 408 / 415, were 508 / 494
+     - 380, was 432
+     - 113.8 mV reach, 5.69 mV step, as before
+   * - model, tt
+     - 129, was 189
+     - 440, was 863
+     - SNDR 25.79 dB (was 25.78), trip points within 0.25 mV of before
+   * - model, ss_cold
+     - trim condition and corner sessions
+     - 795, was 1494
+     - SNDR 25.35 dB, as before
+   * - agreement, tt, range B (comparators alone and converter)
+     -
+     - 758, was 1152
+     - range B worst error 9.25 mV at comparator 2, as before; comparator 1's model trim word moved
+       from 30 to 31, and on the converter, with the same words elsewhere, comparator 12's trip point
+       moved from 193.75 to 197.38 mV and comparator 5's from -144.25 to -146.25 mV
+
+With KLU and the new start, the trim bench with the planted bit-4 fault (section 14.7) went through at
+every corner: trim_step 49.25, 53.06 and 48.75 mV at tt, ss_cold and ff_hot, in 431, 485 and 467 s.
+
+``make scale`` and the trim bench of ``make crossings`` use the same comparator decks and now run
+with KLU; they were not run again after this change, so their recorded figures (sections 20 and 21)
+come from the Sparse solver.

@@ -46,8 +46,8 @@ class ComparatorBank(Comparators):
     run here unchanged.
     """
 
-    def __init__(self, corner: Corner, range_b: bool, folder: Path, start: Mapping[str, float]):
-        super().__init__(corner, range_b, folder, start=start, under_test=EVERY)
+    def __init__(self, corner: Corner, range_b: bool, folder: Path, level: Mapping):
+        super().__init__(corner, range_b, folder, start=level["settled"], under_test=EVERY, tails=level["tails"])
 
     def run(self, levels_mv: Sequence[float], trims: Sequence[int]) -> list[bool]:
         self.set_trims(dict(zip(EVERY, trim_words(trims))))
@@ -104,8 +104,8 @@ def trims_job(corner: Corner, range_name: str) -> dict:
     """Trim words of the fifteen comparators at the corner's trim condition."""
     trim = trim_condition(corner)
     folder = trim.workdir / f"bank_trims_{range_name}"
-    start = settled_level(trim, range_name == "b")["settled"]
-    with ComparatorBank(trim, range_name == "b", folder, start) as bank:
+    level = settled_level(trim, range_name == "b")
+    with ComparatorBank(trim, range_name == "b", folder, level) as bank:
         settling = bank.settle()
         return {**search_trims(bank, range_name), "settling": settling, "cycles": bank.cycles_run}
 
@@ -117,8 +117,8 @@ def corner_job(corner: Corner, range_name: str, codes: Sequence[int] | None) -> 
     search runs first in the same session.
     """
     folder = corner.workdir / f"bank_{range_name}"
-    start = settled_level(corner, range_name == "b")["settled"]
-    with ComparatorBank(corner, range_name == "b", folder, start) as bank:
+    level = settled_level(corner, range_name == "b")
+    with ComparatorBank(corner, range_name == "b", folder, level) as bank:
         settling = bank.settle()
         trims = search_trims(bank, range_name) if codes is None else {"codes": list(codes), "messages": []}
         lsb = LSB_MV[range_name]

@@ -193,6 +193,25 @@ def range_pin_lines(range_b: bool) -> list[str]:
     return ["vrange   rngs  0  {vdd}" if range_b else "vrange   rngs  0  0", f"rrange   rngs  rng  {PIN_OHMS}"]
 
 
+TAIL_NODES = ("tsp", "tsn")
+
+
+def tail_lines(tails: Mapping[str, Mapping[str, float]] | None, instances: Mapping[int, str]) -> list[str]:
+    """.ic lines that start each tail's switch node where the tail level bench's dummy of that comparator had it.
+
+    instances maps a comparator number to the instance that holds the tail
+    devices (a comparator or a tail dummy). Without them the first evaluation
+    takes about 0.75 mV off the level line (level.py).
+    """
+    if not tails:
+        return []
+    lines = ["* tail switch nodes, from the tail level bench"]
+    for k, instance in sorted(instances.items()):
+        values = tails[f"{k:02d}"]
+        lines.append(".ic " + " ".join(f"v({instance}.{node})={values[node]:.6f}" for node in TAIL_NODES))
+    return lines + [""]
+
+
 def initial_lines(start: Mapping[str, float] | None, instance: str) -> list[str]:
     """.ic lines that start tail_bias and its line at the given node voltages.
 

@@ -12,7 +12,7 @@ import numpy as np
 
 from driflash.clocked import (COMMON_MODE, INPUT_LEAD, MAX_STEP, PERIOD, PIN_OHMS, ROOT, SOURCE_OHMS, ClockedRun,
                               Corner, clock_and_level_lines, clock_pulse, corner_from_environment, crossing,
-                              deck_preamble, edge, initial_lines, range_pin_lines, settle_level)
+                              deck_preamble, edge, initial_lines, range_pin_lines, settle_level, tail_lines)
 from driflash.level import settled_level
 from driflash.ngspice import Session, SimulationError
 from driflash.search import COMPARATORS, MID_COMPARATOR, TRIM_BITS, TRIM_CODES, BracketError, bisect
@@ -25,6 +25,11 @@ READ_AFTER_EDGE   = 4.0e-9
 PREVIOUS_BELOW_MV = {"a": 25.0, "b": 50.0}
 INPUT_LINE        = "300f"
 THERMOMETER       = "7f"
+
+# KLU factors and solves the matrix of fifteen comparators in a third of
+# Sparse's time, a third of a cycle of the comparator bank, with the same time
+# points (section 27 of doc/design_notes.rst); the converter uses it too.
+SOLVER_OPTIONS    = "klu"
 
 
 # ------------------------------------------------------------------------------
@@ -43,12 +48,17 @@ def comparator_lines(k: int, trims: str) -> list[str]:
             f"xref{k:02d}   {sources} rng vpwr vss reference_bank_{bank}"]
 
 
-def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, options: str = "",
-               start: Mapping[str, float] | None = None, under_test: Sequence[int] = UNDER_TEST) -> Path:
+def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, options: str = SOLVER_OPTIONS,
+               start: Mapping[str, float] | None = None, under_test: Sequence[int] = UNDER_TEST,
+               tails: Mapping[str, Mapping[str, float]] | None = None) -> Path:
     """Comparators under test with the clock tree, SR latches, tail_bias and a tail dummy for each other one.
 
     start holds node voltages of tail_bias and its line (as named in the
-    tail level bench), which start the run through .ic lines.
+    tail level bench), which start the run through .ic lines, and tails the
+    tail switch nodes of the same bench, which start those of every comparator
+    and dummy but comparator 15: its netlist may be the extracted cell, whose
+    inner nodes have other names, and its share of the first evaluation's
+    step on the line is a fifteenth.
     """
     under_test = tuple(sorted(under_test))
     left_out = tuple(k for k in range(1, COMPARATORS + 1) if k not in under_test)
@@ -82,6 +92,8 @@ def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, option
         *(f"ct{k:02d}     t{k:02d}   vss  {THERMOMETER}" for k in under_test),
         "",
         *initial_lines(start, ""),
+        *tail_lines(tails, {**{k: f"xcmp{k:02d}" for k in under_test if k != COMPARATORS},
+                            **{k: f"xdummy{k:02d}" for k in left_out}}),
         ".end",
     ]
     folder.mkdir(parents=True, exist_ok=True)
@@ -106,12 +118,12 @@ class Comparators(ClockedRun):
     before its sampling edge.
     """
 
-    def __init__(self, corner: Corner, range_b: bool, folder: Path | None = None, options: str = "",
+    def __init__(self, corner: Corner, range_b: bool, folder: Path | None = None, options: str = SOLVER_OPTIONS,
                  max_step: float = MAX_STEP, start: Mapping[str, float] | None = None,
-                 under_test: Sequence[int] = UNDER_TEST):
+                 under_test: Sequence[int] = UNDER_TEST, tails: Mapping[str, Mapping[str, float]] | None = None):
         folder = corner.workdir if folder is None else folder
         self.under_test = tuple(sorted(under_test))
-        deck = write_deck(corner, range_b, folder, options, start, self.under_test)
+        deck = write_deck(corner, range_b, folder, options, start, self.under_test, tails)
         session = Session(deck, folder, seed=corner.seed or 1)
         super().__init__(session, corner.vdd, max_step)
         self.range_b = range_b
@@ -364,8 +376,8 @@ def in_reach(trips: Mapping[int, float], target_mv: float, resolution_mv: float)
 def trim_range_job(corner: Corner, range_name: str) -> dict:
     """Trim curves of one range in a session of its own; range B adds the decision time of comparator 15."""
     folder = corner.workdir / f"range_{range_name}"
-    start = settled_level(corner, range_name == "b")["settled"]
-    with Comparators(corner, range_name == "b", folder, start=start) as bench:
+    level = settled_level(corner, range_name == "b")
+    with Comparators(corner, range_name == "b", folder, start=level["settled"], tails=level["tails"]) as bench:
         result = {"error": None, "decision": None, "level": None}
         try:
             result["settling"] = bench.settle()
@@ -409,8 +421,8 @@ def trim_bench(corner: Corner) -> None:
 
 def trip_bench(corner: Corner) -> None:
     """Trip point of comparator 15 after its trim search, range A, against its nominal +175 mV."""
-    start = settled_level(corner, False)["settled"]
-    with Comparators(corner, False, corner.workdir / "range_a", start=start) as bench:
+    level = settled_level(corner, False)
+    with Comparators(corner, False, corner.workdir / "range_a", start=level["settled"], tails=level["tails"]) as bench:
         bench.settle()
         target = NOMINAL_MV["a"][15]
         code, trip, in_reach = trim_word(bench, 15, target, TRIP_WINDOW, TRIP_RESOLUTION)

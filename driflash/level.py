@@ -11,6 +11,14 @@ every clocked bench of the same corner and range through .ic lines, so that
 no bench spends its own cycles on the line. The result is stored per corner,
 range and circuit text (store.py).
 
+The line alone is not a settled start. Each tail's switch node (tsp, tsn)
+sits at its periodic value just before the sampling edge, but at the
+operating point, with ck low, at the switch's leakage balance; started from
+the line alone, the first evaluation took about 0.75 mV off the line, which
+the buffer loop then restored over some 200 cycles. The bench therefore also
+stores each dummy's switch nodes, which start the switch nodes of the
+comparators and dummies of a comparator bench (tail_lines in clocked.py).
+
 A mismatch sample draws its own bandgap and buffer offsets, which the
 nominal line does not hold. Such a run starts from its own operating point
 moved by the settled line's shift from the nominal operating point
@@ -25,7 +33,7 @@ from dataclasses import replace
 from pathlib import Path
 from typing import Mapping
 
-from driflash.clocked import (ROOT, ClockedRun, Corner, clock_and_level_lines, deck_preamble, edge,
+from driflash.clocked import (ROOT, TAIL_NODES, ClockedRun, Corner, clock_and_level_lines, deck_preamble, edge,
                               range_pin_lines, settle_level)
 from driflash.ngspice import Session, SimulationError
 from driflash.search import COMPARATORS
@@ -93,7 +101,8 @@ class LevelBench(ClockedRun):
                                  if name.startswith("xbias.") and "#" not in name)]
         self.operating_point = {node: float(session.vector(node)[0]) for node in self.nodes}
         session.command("destroy all")
-        self.save(["time", *(f"v({node})" for node in self.nodes)])
+        self.tail_nodes = [f"xdummy{k:02d}.{node}" for k in range(1, COMPARATORS + 1) for node in TAIL_NODES]
+        self.save(["time", *(f"v({node})" for node in [*self.nodes, *self.tail_nodes])])
         self.next_cycle = 0
 
     def __enter__(self) -> "LevelBench":
@@ -116,8 +125,10 @@ class LevelBench(ClockedRun):
     def settle(self) -> dict:
         cycles = settle_level(self.one_cycle, self.line)
         time = edge(self.next_cycle - 1) - 0.1e-9
+        tails = {f"{k:02d}": {node: self.volts(f"xdummy{k:02d}.{node}", time) for node in TAIL_NODES}
+                 for k in range(1, COMPARATORS + 1)}
         return {"settled": {node: self.volts(node, time) for node in self.nodes},
-                "operating_point": self.operating_point, "cycles": cycles}
+                "operating_point": self.operating_point, "cycles": cycles, "tails": tails}
 
 
 # ------------------------------------------------------------------------------
@@ -125,10 +136,11 @@ class LevelBench(ClockedRun):
 # ------------------------------------------------------------------------------
 
 def settled_level(corner: Corner, range_b: bool) -> dict:
-    """{"settled", "operating_point", "cycles"} of the nominal devices of corner's process, from the store.
+    """{"settled", "operating_point", "cycles", "tails"} of the nominal devices of corner's process, from the store.
 
     The nodes are named as in tail_bias under its instance xbias, with the
-    line as vtail.
+    line as vtail; "tails" holds each dummy's switch nodes by its comparator
+    number ("01" to "15").
     """
     header = nominal_header(corner.header.read_text())
     key = key_of([header, "range b" if range_b else "range a",
