@@ -29,7 +29,7 @@ The block diagram below shows the signal path.
 
 Every figure below names the run that made it and whether it comes from the schematic, the
 extracted layout or the real-number model. Figures marked "whole run" come from one ``.ci/run`` on a
-clean clone of commit ac6648e (section 9 gives its verdict). This version is not signed off.
+clean clone of commit 53cc4cb (section 9 gives its verdict). This version is not signed off.
 
 2. Pins
 =======
@@ -186,15 +186,15 @@ SFDR.
      - limit
      - source
    * - SNDR (dB)
-     - 25.78
+     - 25.79
      - 25.35
-     - 25.70
+     - 25.71
      - at least 23.5
      - whole run, model bench
    * - SFDR (dB)
-     - 36.69
-     - 34.93
-     - 35.19
+     - 36.57
+     - 35.07
+     - 35.17
      - at least 30
      - whole run, model bench
    * - model trip points against the whole converter, worst of both ranges (mV)
@@ -226,7 +226,7 @@ edge n+2 to just after edge n+3, and a host captures it on edge n+3.
      - 3 clock cycles
      - by construction
    * - decision at 0.25 mV, range B, with the SR latch set (ns), tt / ss_cold / ff_hot
-     - 1.386 / 2.371 / 0.982, against a 2.2 ns budget
+     - 1.363 / 2.338 / 0.982, against a 2.2 ns budget
      - whole run, trim bench, schematic
    * - encoder worst setup slack, 5 % derate
      - 1.32 ns
@@ -256,12 +256,12 @@ level follows the line's time constant of about 240 ns (tail level bench), so a 
      - limit
    * - signed reach, smaller sign, worst range (mV)
      - 90.78
-     - 62.97
+     - 62.81
      - 113.8
      - at least 50
    * - largest step (mV)
      - 5.25
-     - 6.062
+     - 6.188
      - 5.688
      - at most 6
 
@@ -302,7 +302,7 @@ gives each item's best figure and reason. In short:
   input common mode during each evaluation and the trip point follows the common mode;
 - ramp_a at ss_cold and residual_a in two mismatch samples miss, with trip points that move between
   the search and the ramp by up to 9 mV;
-- trim_step is 6.06 mV at ss_cold, one bisection step over 6 mV, so the planted trim fault cannot be
+- trim_step is 6.19 mV at ss_cold, just over 6 mV, so the planted trim fault cannot be
   told from it;
 - the extracted comparator_top misses its trimmed trip point, so no converter bench runs it
   extracted;

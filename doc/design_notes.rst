@@ -899,6 +899,61 @@ the rise comes from the machine's speed with every core busy, not from the proje
 took 46 minutes: the swapped-bank fault's model runs (829, 1389 and 1989 s) and the trim fault's
 stalled run at ff_hot.
 
+The whole ``.ci/run`` of commit 53cc4cb (section 27: KLU and started tail switch nodes in the
+comparator benches) on a clean clone took 103 minutes and 583 CPU minutes: 4425 s for the
+specification check of driflash against 4951 s, and 1516 s for its planted faults against 2741 s.
+Its cpu_s lines (seconds, schematic):
+
+.. list-table:: CPU of the benches, seconds (``.ci/run``, commit 53cc4cb, schematic)
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ramp
+     - 1470
+     - 1612
+     - 1494
+   * - linearity (tt samples 1 to 8: 1241 to 1418)
+     - 1460
+     - 1508
+     - 1558
+   * - kickback
+     - 442
+     - 443
+     - 526
+   * - trim
+     - 296
+     - 295
+     - 373
+   * - model
+     - 505
+     - 844
+     - 1152
+   * - agreement
+     - 1205
+     - 1522
+     - 1440
+   * - swapped-bank fault, model bench
+     - 557
+     - 802
+     - 1046
+   * - trim fault, trim bench
+     - 391
+     - 371
+     - 455
+
+The comparator benches fell by 17 to 49 %, the converter benches rose by 5 to 19 % against the run
+of commit 60117c2 with the same converter decks, so the machine was again slower than in the run of
+ac6648e, and the total is still far over the 240 CPU minutes. The trim fault no longer stalls. In
+that run signoff started the runs in the order of the benches in signoff/driflash.toml, and the
+agreement runs at ss_cold and ff_hot, each two sessions one after the other, started about 50
+minutes into the check of 74 minutes and were the only runs left in its last minutes (the machine's
+load fell from 8 to 2 about ten minutes before its end); the model and agreement
+benches now come first in that file. That change came after the run and was not run through
+``.ci/run``.
+
 14.7 The planted trim fault's stalled run
 -----------------------------------------
 

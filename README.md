@@ -30,8 +30,8 @@ constant, before it uses the codes.
 The table below gives every row of the specification, at the three corners of the check, schematic
 unless the Source column says model, extracted or RTL. Every figure of the table, of the mismatch
 paragraph and of the tail level's paragraph below comes from one whole `.ci/run`
-on a clean clone of commit ac6648e with an empty HOME, which ended SIGNOFF OPEN for both
-configurations in 77 minutes and 376 CPU minutes on 8 cores. Rows not met
+on a clean clone of commit 53cc4cb with an empty HOME, which ended SIGNOFF OPEN for both
+configurations in 103 minutes and 583 CPU minutes on 8 cores. Rows not met
 are listed in signoff/pending with their best figures. Only a run whose last line reads SIGNOFF PASS
 is signed off, and this version is not.
 
@@ -41,15 +41,15 @@ is signed off, and this version is not.
 | ramp_typical_b, ramp_b (samples miscoded) | 0 | 0 | 0 | 0 | schematic, ramp bench |
 | dnl_a (LSB) | 0.22 | 0.464 | 0.244 | at most 0.5 | schematic, linearity bench |
 | dnl_b (LSB) | 0.198 | 0.224 | 0.425 | at most 0.5 | schematic, linearity bench |
-| trim_range (mV) | 90.78 | 62.97 | 113.8 | at least 50 | schematic, trim bench |
-| trim_step (mV) | 5.25 | 6.062 | 5.688 | at most 6 | schematic, trim bench |
-| decision time at 0.25 mV, range B, with the SR latch (ns, own budget) | 1.386 | 2.371 | 0.982 | 2.2 | schematic, trim bench |
+| trim_range (mV) | 90.78 | 62.81 | 113.8 | at least 50 | schematic, trim bench |
+| trim_step (mV) | 5.25 | 6.188 | 5.688 | at most 6 | schematic, trim bench |
+| decision time at 0.25 mV, range B, with the SR latch (ns, own budget) | 1.363 | 2.338 | 0.982 | 2.2 | schematic, trim bench |
 | noise at 85 C (mV rms, estimate from .noise with the level's share) | 0.767 | 0.996 | 0.636 | at most 1.5 | schematic, noise bench |
 | kickback (LSB) | 0.47 | 0.40 | 0.59 | at most 0.1 | schematic, kickback bench |
 | power (mW, range B, the worse) | 3.44 | | | at most 5 | schematic, power bench |
 | trimmed_trip of comparator_top (mV) | 21.38 | 27.62 | 17.62 | at most 4 | extracted, trip bench |
-| sndr, range A, 97 MHz at -0.5 dBFS (dB) | 25.78 | 25.35 | 25.70 | at least 23.5 | model, model bench (ideal 4-bit model: 25.90) |
-| sfdr, stretch (dB) | 36.69 | 34.93 | 35.19 | at least 30 | model, model bench (ideal: 35.89) |
+| sndr, range A, 97 MHz at -0.5 dBFS (dB) | 25.79 | 25.35 | 25.71 | at least 23.5 | model, model bench (ideal 4-bit model: 25.90) |
+| sfdr, stretch (dB) | 36.57 | 35.07 | 35.17 | at least 30 | model, model bench (ideal: 35.89) |
 | agreement, model against the whole converter (mV) | 14.75 | 15.08 | 18.13 | at most 2 | schematic and model, agreement bench |
 | encoder_bench, encoder_reset (cycles) | 0, 0 | | | 0 | RTL in the model, Icarus, no corners |
 | route violations of the encoder | 0 | | | 0 | OpenROAD flow, no corners |
