@@ -946,13 +946,17 @@ Its cpu_s lines (seconds, schematic):
 
 The comparator benches fell by 17 to 49 %, the converter benches rose by 5 to 19 % against the run
 of commit 60117c2 with the same converter decks, so the machine was again slower than in the run of
-ac6648e, and the total is still far over the 240 CPU minutes. The trim fault no longer stalls. In
-that run signoff started the runs in the order of the benches in signoff/driflash.toml, and the
+ac6648e, and the total is still far over the 240 CPU minutes. The trim fault no longer stalls.
+
+In that run signoff started the runs in the order of the rows of the locked
+signoff/driflash.limits.toml (ramp and linearity first, then trim, noise, kickback, power, model,
+agreement, encoder and flow, then the project's own rows), as the creation times of their folders
+show, and not in the order of the benches in signoff/driflash.toml: the whole run of commit
+9f55fa4, which had moved the model and agreement benches to the top of that file, started ramp and
+linearity first again, and that move was undone. So the
 agreement runs at ss_cold and ff_hot, each two sessions one after the other, started about 50
 minutes into the check of 74 minutes and were the only runs left in its last minutes (the machine's
-load fell from 8 to 2 about ten minutes before its end); the model and agreement
-benches now come first in that file. That change came after the run and was not run through
-``.ci/run``.
+load fell from 8 to 2 about ten minutes before its end). Nothing of the project's sets that order.
 
 14.7 The planted trim fault's stalled run
 -----------------------------------------
@@ -1526,7 +1530,7 @@ in the start, not in the comparators' load: the switch node between each tail an
 puts it at the switch's leakage balance, and the first edge then takes a different charge through the
 tail's gate capacitance. With the dummies' switch nodes also given by .ic, the level bench's line
 moved from 802.00 mV at cycle 1 to 801.97 mV at cycle 10 and 802.01 mV at cycle 35; with every other
-node of the bench given as well, the same to 0.1 uV, so no other node matters. The level bench now
+node of the bench given as well, the same to 0.2 uV, so no other node matters. The level bench now
 stores each dummy's switch nodes, and the comparator decks start the switch nodes of every comparator
 and dummy from them, except comparator 15's, whose netlist may be the extracted cell.
 
