@@ -944,7 +944,7 @@ Its cpu_s lines (seconds, schematic):
      - 371
      - 455
 
-The comparator benches fell by 17 to 49 %, the converter benches rose by 5 to 19 % against the run
+The comparator benches fell by 14 to 44 %, the converter benches rose by 4 to 22 % against the run
 of commit 60117c2 with the same converter decks, so the machine was again slower than in the run of
 ac6648e, and the total is still far over the 240 CPU minutes. The trim fault no longer stalls.
 
