@@ -76,6 +76,7 @@ ctt      tt    vss   7f
 
 .control
 set num_threads=1
+option method=gear
 
 * comparator noise
 op

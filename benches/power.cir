@@ -68,6 +68,7 @@ xadc vinp vinn clk rng rst_n
 
 .control
 set num_threads=1
+option method=gear
 tran 100p 60n 0 100p
 meas tran current_a avg i(vsupply) from=10n to=60n
 let supply = v(vpwr)[0]

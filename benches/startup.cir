@@ -69,6 +69,7 @@ cprobe   vmean  0     2p
 * leaves a 1 mV band around its final value, counted from the end of the ramp.
 .control
 set num_threads=1
+option method=gear
 save v(vmean) i(vsupply)
 
 * slow ramp, clock stopped

@@ -10,6 +10,21 @@
 xmip   dip    vinp   vrp    vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.3   ad=2.320 as=2.320 pd=16.58 ps=16.58
 xmin   din    vinn   vrn    vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.3   ad=2.320 as=2.320 pd=16.58 ps=16.58
 
+* charge return
+* Each input device draws its gate charge from the shared input line as its
+* channel forms. A dummy of the same type on the same input empties its
+* channel at that moment and hands the charge back. Its source and drain
+* follow an inverter on that side's source node, which rises just before the
+* input device turns on. The dummy width matches the drawn charge where the
+* 100 and 10 ohm trip points cross (3.5 to 4 um). The inverters are near
+* minimum size, so they conduct little while the source node falls.
+xnip   vrpb   vrp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xnin   vrpb   vrp    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnnp   vrnb   vrn    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xnnn   vrnb   vrn    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdp   vrpb   vinp   vrpb   vss  sky130_fd_pr__nfet_01v8_lvt w=3.5   l=0.3   ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmdn   vrnb   vinn   vrnb   vss  sky130_fd_pr__nfet_01v8_lvt w=3.5   l=0.3   ad=1.015 as=1.015 pd=7.58 ps=7.58
+
 * split tails
 * Each tail is a current source at the tail level in series with a switch
 * on ck. The level line then carries no gate charge, and the tail current

@@ -25,6 +25,7 @@ SOURCE_OHMS = 50
 TRIM_TEMP   = 27.0
 TRIM_VDD    = 1.8
 MAX_STEP    = 50e-12
+INTEGRATION = "method=gear"
 RUN_END     = 50e-6
 KIT         = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
@@ -151,8 +152,15 @@ def deck_preamble(title: str, corner: Corner, includes: Sequence[Path], options:
         *(f".include {path}" for path in includes),
         "",
     ]
-    if options:
-        lines += ["* options", *options, ""]
+    lines += [
+        "* options",
+        "* The trapezoidal rule rings on the input line behind its source after",
+        "* every fast edge, which faked a memory of the previous sample and",
+        "* stalled paused runs, so every transient integrates with Gear.",
+        f".option {INTEGRATION}",
+        *options,
+        "",
+    ]
     lines += [
         "* supplies",
         "* The supply node is not called vdd, because ngspice reads a node of a long",
