@@ -201,39 +201,17 @@ def range_pin_lines(range_b: bool) -> list[str]:
     return ["vrange   rngs  0  {vdd}" if range_b else "vrange   rngs  0  0", f"rrange   rngs  rng  {PIN_OHMS}"]
 
 
-TAIL_NODES = ("tsp", "tsn")
+def initial_lines(start: Mapping[str, float] | None) -> list[str]:
+    """.ic lines that start the named nodes at the given voltages.
 
-
-def tail_lines(tails: Mapping[str, Mapping[str, float]] | None, instances: Mapping[int, str]) -> list[str]:
-    """.ic lines that start each tail's switch node where the tail level bench's dummy of that comparator had it.
-
-    instances maps a comparator number to the instance that holds the tail
-    devices (a comparator or a tail dummy). Without them the first evaluation
-    takes about 0.75 mV off the level line (level.py).
-    """
-    if not tails:
-        return []
-    lines = ["* tail switch nodes, from the tail level bench"]
-    for k, instance in sorted(instances.items()):
-        values = tails[f"{k:02d}"]
-        lines.append(".ic " + " ".join(f"v({instance}.{node})={values[node]:.6f}" for node in TAIL_NODES))
-    return lines + [""]
-
-
-def initial_lines(start: Mapping[str, float] | None, instance: str) -> list[str]:
-    """.ic lines that start tail_bias and its line at the given node voltages.
-
-    The names are those of the tail level bench (vtail, xbias.*), placed
-    under instance ("" for a bench that holds tail_bias itself). .ic lines
-    draw no random numbers, so they leave a mismatch sample alone.
+    .ic lines draw no random numbers, so they leave a mismatch sample alone.
     """
     if not start:
         return []
-    prefix = f"{instance}." if instance else ""
     names = list(start)
-    lines = ["* settled level line and tail_bias, from the tail level bench"]
+    lines = ["* settled start of the level line, tail_bias and the tail switch nodes"]
     for i in range(0, len(names), 4):
-        lines.append(".ic " + " ".join(f"v({prefix}{name})={start[name]:.6f}" for name in names[i:i + 4]))
+        lines.append(".ic " + " ".join(f"v({name})={start[name]:.6f}" for name in names[i:i + 4]))
     return lines + [""]
 
 
@@ -305,6 +283,23 @@ class ClockedRun:
     def volts(self, node: str, time: float) -> float:
         return volts_at(self.session.vector("time"), self.session.vector(f"v({node})"), time)
 
+    def settled_start(self, prefix: str) -> dict[str, float]:
+        """Runs START_CYCLES cycles from the operating point, every node kept; returns the settled start.
+
+        prefix is the instance path of tail_bias's parent ("" or "xadc.").
+        """
+        self.saved = []
+        self.advance(edge(START_CYCLES) - PRE_EDGE)
+        bias, switches = start_names(self.session.vector_names(), prefix)
+        times = self.session.vector("time")
+        waves = {name: self.session.vector(name) for name in [*bias, *switches]}
+        return start_from_waves(times, waves, prefix, switches)
+
+    def start_distance(self, start: Mapping[str, float], prefix: str) -> float:
+        """How far the line sits from its settled wave just before the first sampling edge, in mV."""
+        line = f"{prefix}vtail"
+        return abs(self.volts(line, edge(0) - PRE_EDGE) - start[line]) * 1e3
+
     def level_at(self, node: str, time: float) -> bool:
         """The logic level of node; fails between 30 % and 70 % of the supply."""
         volts = self.volts(node, time)
@@ -318,6 +313,58 @@ class ClockedRun:
         if abs(volts - self.vdd / 2) < 0.3 * self.vdd:
             return None
         return volts > self.vdd / 2
+
+
+# ------------------------------------------------------------------------------
+# Settled start
+# ------------------------------------------------------------------------------
+
+# The level line carries a wave each cycle (the tails draw at the rising edge
+# of ck and the buffer restores the line), and tail_bias holds the wave's
+# average at its operating-point value. A run started from the operating point
+# starts about 2 mV off the wave and its slow loop takes 200 to 300 cycles to
+# recover. A few cycles form the wave, and the run that measures then starts
+# with the line and the buffer's feedback node moved by the wave's offset from
+# its average, every other node of tail_bias at its operating point, and each
+# tail switch node as read just before a sampling edge.
+START_CYCLES = 3
+PRE_EDGE     = 0.1e-9
+SWITCH_NODE  = re.compile(r"(?:^|\.)x(?:cmp|dummy)\d\d\.ts[pn]$")
+
+
+def start_names(names: Sequence[str], prefix: str) -> tuple[list[str], list[str]]:
+    """The nodes of tail_bias with its line, and the tail switch nodes, among a transient's vector names."""
+    bias = [name for name in names if "#" not in name
+            and (name == f"{prefix}vtail" or name.startswith(f"{prefix}xbias."))]
+    switches = [name for name in names if "#" not in name and SWITCH_NODE.search(name)]
+    if f"{prefix}vtail" not in bias or f"{prefix}xbias.vfb" not in bias:
+        raise SimulationError(f"the run holds no {prefix}vtail or {prefix}xbias.vfb to start from")
+    if not switches:
+        raise SimulationError("the run holds no tail switch node to start from")
+    return bias, switches
+
+
+def start_from_waves(times: np.ndarray, waves: Mapping[str, np.ndarray], prefix: str,
+                     switches: Sequence[str]) -> dict[str, float]:
+    """The settled start from a run of START_CYCLES cycles begun at the operating point.
+
+    waves holds every node of tail_bias and its line, whose first values are
+    the operating point.
+    """
+    read = edge(START_CYCLES) - PRE_EDGE
+    if times.size < 2 or times[-1] < read * (1 - 1e-9) or times[0] > 0.0:
+        raise SimulationError(f"the start run does not reach {read * 1e9:.3f} ns")
+    span = (times >= read - PERIOD) & (times <= read)
+    if np.count_nonzero(span) < 2:
+        raise SimulationError("the start run holds too few time points in its last cycle")
+    start = {name: float(wave[0]) for name, wave in waves.items()}
+    for name in (f"{prefix}vtail", f"{prefix}xbias.vfb"):
+        wave = waves[name]
+        average = float(np.trapezoid(wave[span], times[span]) / (times[span][-1] - times[span][0]))
+        start[name] = float(wave[0]) + volts_at(times, wave, read) - average
+    for name in switches:
+        start[name] = volts_at(times, waves[name], read)
+    return start
 
 
 # ------------------------------------------------------------------------------

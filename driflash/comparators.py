@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Mapping, Sequence
 
@@ -12,10 +13,10 @@ import numpy as np
 
 from driflash.clocked import (COMMON_MODE, INPUT_LEAD, MAX_STEP, PERIOD, PIN_OHMS, ROOT, SOURCE_OHMS, ClockedRun,
                               Corner, clock_and_level_lines, clock_pulse, corner_from_environment, crossing,
-                              deck_preamble, edge, initial_lines, range_pin_lines, settle_level, tail_lines)
-from driflash.level import settled_level
+                              deck_preamble, edge, initial_lines, range_pin_lines, settle_level)
 from driflash.ngspice import Session, SimulationError
 from driflash.search import COMPARATORS, MID_COMPARATOR, TRIM_BITS, TRIM_CODES, BracketError, bisect
+from driflash.start import settled_start
 from driflash.workers import run_jobs
 
 UNDER_TEST        = (8, 15)
@@ -49,16 +50,11 @@ def comparator_lines(k: int, trims: str) -> list[str]:
 
 
 def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, options: str = SOLVER_OPTIONS,
-               start: Mapping[str, float] | None = None, under_test: Sequence[int] = UNDER_TEST,
-               tails: Mapping[str, Mapping[str, float]] | None = None) -> Path:
+               start: Mapping[str, float] | None = None, under_test: Sequence[int] = UNDER_TEST) -> Path:
     """Comparators under test with the clock tree, SR latches, tail_bias and a tail dummy for each other one.
 
-    start holds node voltages of tail_bias and its line (as named in the
-    tail level bench), which start the run through .ic lines, and tails the
-    tail switch nodes of the same bench, which start those of every comparator
-    and dummy but comparator 15: its netlist may be the extracted cell, whose
-    inner nodes have other names, and its share of the first evaluation's
-    step on the line is a fifteenth.
+    start holds the settled start of the same deck (settled_start in
+    clocked.py), given as .ic lines.
     """
     under_test = tuple(sorted(under_test))
     left_out = tuple(k for k in range(1, COMPARATORS + 1) if k not in under_test)
@@ -91,9 +87,7 @@ def write_deck(corner: Corner, range_b: bool, folder: Path | None = None, option
         *(f"xsr{k:02d}    outp{k:02d} outn{k:02d} t{k:02d} tb{k:02d} vpwr vss sr_latch" for k in under_test),
         *(f"ct{k:02d}     t{k:02d}   vss  {THERMOMETER}" for k in under_test),
         "",
-        *initial_lines(start, ""),
-        *tail_lines(tails, {**{k: f"xcmp{k:02d}" for k in under_test if k != COMPARATORS},
-                            **{k: f"xdummy{k:02d}" for k in left_out}}),
+        *initial_lines(start),
         ".end",
     ]
     folder.mkdir(parents=True, exist_ok=True)
@@ -120,10 +114,10 @@ class Comparators(ClockedRun):
 
     def __init__(self, corner: Corner, range_b: bool, folder: Path | None = None, options: str = SOLVER_OPTIONS,
                  max_step: float = MAX_STEP, start: Mapping[str, float] | None = None,
-                 under_test: Sequence[int] = UNDER_TEST, tails: Mapping[str, Mapping[str, float]] | None = None):
+                 under_test: Sequence[int] = UNDER_TEST):
         folder = corner.workdir if folder is None else folder
         self.under_test = tuple(sorted(under_test))
-        deck = write_deck(corner, range_b, folder, options, start, self.under_test, tails)
+        deck = write_deck(corner, range_b, folder, options, start, self.under_test)
         session = Session(deck, folder, seed=corner.seed or 1)
         super().__init__(session, corner.vdd, max_step)
         self.range_b = range_b
@@ -373,16 +367,14 @@ def in_reach(trips: Mapping[int, float], target_mv: float, resolution_mv: float)
 # Trim bench
 # ------------------------------------------------------------------------------
 
-def trim_range_job(corner: Corner, range_name: str) -> dict:
+def trim_range_job(corner: Corner, range_name: str, start: Mapping[str, float]) -> dict:
     """Trim curves of one range in a session of its own; range B adds the decision time of comparator 15."""
     folder = corner.workdir / f"range_{range_name}"
-    level = settled_level(corner, range_name == "b")
-    with Comparators(corner, range_name == "b", folder, start=level["settled"], tails=level["tails"]) as bench:
-        result = {"error": None, "decision": None, "level": None}
+    with Comparators(corner, range_name == "b", folder, start=start) as bench:
+        result = {"error": None, "decision": None, "start_mv": None}
         try:
-            result["settling"] = bench.settle()
-            result["level"] = bench.tail_level(bench.next_cycle - 1)
             curve = result["curve"] = trim_curve(bench)
+            result["start_mv"] = bench.start_distance(start, "")
             if range_name == "b":
                 codes = {k: nearest_code(curve[k], NOMINAL_MV["b"][k]) for k in UNDER_TEST}
                 bench.set_trims(codes)
@@ -393,14 +385,24 @@ def trim_range_job(corner: Corner, range_name: str) -> dict:
     return result
 
 
+def trim_range(corner: Corner, range_name: str) -> tuple[dict, float]:
+    """A settled start and the trim curves of one range, each in a process of its own."""
+    start, start_cpu = settled_start("comparators", corner, range_name == "b", corner.workdir / f"range_{range_name}",
+                                     under_test=UNDER_TEST)
+    [(result, cpu)] = run_jobs(trim_range_job, [(corner, range_name, start)], workers=1)
+    return result, start_cpu + cpu
+
+
 def trim_bench(corner: Corner) -> None:
-    jobs = [(corner, range_name) for range_name in ("a", "b")]
-    results = run_jobs(trim_range_job, jobs, workers=2)
+    ranges = ("a", "b")
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(lambda range_name: trim_range(corner, range_name), ranges))
     curves, failures = {}, []
-    for (_, range_name), (result, cpu) in zip(jobs, results):
-        level = result["level"]
+    for range_name, (result, cpu) in zip(ranges, results):
+        distance = result["start_mv"]
         print(f"range {range_name.upper()}: {result['cycles']} cycles"
-              + (f", level line settled at {level * 1e3:.2f} mV" if level is not None else "")
+              + (f", level line {distance:.3f} mV from its settled wave at the first decision"
+                 if distance is not None else "")
               + f", cpu_s: {cpu:.1f}", flush=True)
         if result["error"]:
             failures.append(f"range {range_name.upper()}: {result['error']}")
@@ -419,16 +421,23 @@ def trim_bench(corner: Corner) -> None:
     print(f"decision_ns = {results[1][0]['decision'] * 1e9:.4g}", flush=True)
 
 
-def trip_bench(corner: Corner) -> None:
-    """Trip point of comparator 15 after its trim search, range A, against its nominal +175 mV."""
-    level = settled_level(corner, False)
-    with Comparators(corner, False, corner.workdir / "range_a", start=level["settled"], tails=level["tails"]) as bench:
-        bench.settle()
+def trip_job(corner: Corner, start: Mapping[str, float]) -> list[str]:
+    with Comparators(corner, False, corner.workdir / "range_a", start=start) as bench:
         target = NOMINAL_MV["a"][15]
         code, trip, in_reach = trim_word(bench, 15, target, TRIP_WINDOW, TRIP_RESOLUTION)
-        print(f"trim_15: {code}{'' if in_reach else ' (target out of trim reach)'}, trip {trip:.3f} mV, "
-              f"{bench.cycles_run} cycles", flush=True)
-    print(f"error_mv = {abs(trip - target):.4g}", flush=True)
+        return [f"trim_15: {code}{'' if in_reach else ' (target out of trim reach)'}, trip {trip:.3f} mV, "
+                f"{bench.cycles_run} cycles",
+                f"note: level line {bench.start_distance(start, ''):.3f} mV from its settled wave at the first "
+                "decision",
+                f"error_mv = {abs(trip - target):.4g}"]
+
+
+def trip_bench(corner: Corner) -> None:
+    """Trip point of comparator 15 after its trim search, range A, against its nominal +175 mV."""
+    start, start_cpu = settled_start("comparators", corner, False, corner.workdir / "range_a", under_test=UNDER_TEST)
+    [(lines, cpu)] = run_jobs(trip_job, [(corner, start)], workers=1)
+    print("\n".join(lines), flush=True)
+    print(f"cpu_s: {start_cpu + cpu:.1f}", flush=True)
 
 
 def main() -> None:

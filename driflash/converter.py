@@ -36,14 +36,12 @@ def trim_pins() -> list[str]:
 
 
 def write_deck(corner: Corner, encoder: str = "cosim", options: str = "",
-               bias: Mapping[str, float] | None = None) -> Path:
+               start: Mapping[str, float] | None = None) -> Path:
     """A deck of the whole converter with every pin driven by a source.
 
     The range is set by altering vrange before the run, so both ranges share
-    one netlist and draw the same mismatch. bias holds node voltages of
-    tail_bias and its line (names as in the converter), which start the run
-    through .ic lines, for example a settled snapshot of the single-comparator
-    bench. .ic lines draw no random numbers, so they leave the mismatch alone.
+    one netlist and draw the same mismatch. start holds the settled start
+    of the same deck (settled_start in clocked.py), given as .ic lines.
     """
     view = {"cosim": ROOT / "build/encoder/encoder_cosim.spice",
             "cells": ROOT / "build/encoder/encoder_cells.spice"}[encoder]
@@ -73,7 +71,7 @@ def write_deck(corner: Corner, encoder: str = "cosim", options: str = "",
         "* trim words",
         *(f"vt{pin[4:]}  {pin}  0  0" for pin in pins),
         "",
-        *initial_lines(bias, "xadc"),
+        *initial_lines(start),
         "* converter",
         "xadc vinp vinn clk rng rst_n",
         *(f"+ {' '.join(pins[i:i + 6])}" for i in range(0, len(pins), 6)),
@@ -160,12 +158,12 @@ class Converter(ClockedRun):
     phase and reaches the pins through the 50 ohm source resistors and the
     input line. The transient starts from the operating point with rng
     already set, so the level line never waits for a change of range, and
-    with tail_bias held at bias, if given, so that it starts settled.
+    from start, if given, so that it starts settled.
     """
 
     def __init__(self, corner: Corner, range_b: bool = False, encoder: str = "cosim",
-                 bias: Mapping[str, float] | None = None):
-        deck = write_deck(corner, encoder, bias=bias)
+                 start: Mapping[str, float] | None = None):
+        deck = write_deck(corner, encoder, start=start)
         super().__init__(Session(deck, corner.workdir, seed=corner.seed or 1), corner.vdd, MAX_STEP)
         self.corner = corner
         self.range_b = range_b

@@ -10,7 +10,7 @@ from typing import Any, Mapping
 
 import numpy as np
 
-from driflash.characterize import shared_characterization
+from driflash.characterize import characterize
 from driflash.clocked import corner_from_environment
 from driflash.model import ModelError, ParameterError, report, run_ideal, run_model
 from driflash.search import COMPARATORS
@@ -37,14 +37,8 @@ def model_parameters(found: Mapping[str, Any], seed: int = MODEL_SEED) -> dict[s
 def main() -> None:
     corner = corner_from_environment()
     start = time.process_time()
-    found, stored = shared_characterization(corner, "a")
-    if stored:
-        print("note: comparator runs read from the store, made by another bench of this corner; their CPU is "
-              "counted there", flush=True)
-    print(f"trim_a: {' '.join(str(code) for code in found['trims'])} (comparators alone, "
-          f"{'found here' if corner.at_trim_condition else 'found at 27 C and 1.8 V and held'})", flush=True)
-    for message in found["trim_messages"]:
-        print(f"note: {message}", flush=True)
+    found = characterize(corner, "a")
+    print("\n".join(found["lines"]), flush=True)
     print("trips_a_mv: " + " ".join(f"{trip:.2f}" for trip in found["trips_mv"]), flush=True)
     for overdrive, delays in found["delays_ns"]:
         print(f"delay_ns at {overdrive:g} mV: {min(delays):.3f} to {max(delays):.3f}", flush=True)
@@ -61,10 +55,9 @@ def main() -> None:
     print("\n".join(report(run)), flush=True)
     print(f"note: the ideal 4-bit model at the same amplitude gives SNDR {ideal.spectrum.sndr_db:.3f} dB and "
           f"SFDR {ideal.spectrum.sfdr_db:.3f} dB", flush=True)
-    cpu = {} if stored else found["cpu_s"]
-    if cpu:
-        print("comparator runs cpu_s: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()),
-              flush=True)
+    cpu = found["cpu_s"]
+    print("comparator runs cpu_s: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()),
+          flush=True)
     print(f"cpu_s: {time.process_time() - start + sum(cpu.values()):.1f}", flush=True)
 
 

@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from driflash.clocked import (SETTLE_CYCLES, SETTLE_SPAN, crossing, kit_header, retarget_header, settle_level)
+from driflash.clocked import (PERIOD, PRE_EDGE, SETTLE_CYCLES, SETTLE_SPAN, START_CYCLES, crossing, edge, kit_header,
+                              retarget_header, settle_level, start_from_waves, start_names)
 from driflash.ngspice import SimulationError
 
 
@@ -123,3 +124,49 @@ def test_large_slow_decay_fails():
     line = Line(lambda n: 0.8 + 20e-3 * math.exp(-n / 400.0))
     with pytest.raises(SimulationError, match="not settled"):
         settle_level(line.one_cycle, line.level_of)
+
+
+# ------------------------------------------------------------------------------
+# Settled start
+# ------------------------------------------------------------------------------
+
+def line_waves(times):
+    """A line that starts at 0.8 V and dips by 4 mV for the first half of every cycle after 5 ns."""
+    phase = np.mod(times, PERIOD)
+    dipped = (times >= edge(0)) & (phase < PERIOD / 2)
+    line = 0.8 - 0.004 * dipped
+    return {"vtail": line, "xbias.vfb": line + 0.001, "xbias.vgf": 0.9 + 0.01 * (times > 0),
+            "xcmp01.tsp": 0.05 + times * 1e6}
+
+
+def test_start_moves_line_and_feedback_by_the_wave_offset():
+    times = np.linspace(0.0, edge(START_CYCLES), 20001)
+    start = start_from_waves(times, line_waves(times), "", ["xcmp01.tsp"])
+
+    # Just before an edge the line sits 2 mV above its 0.798 V average.
+    assert start["vtail"] == pytest.approx(0.802, abs=2e-5)
+    assert start["xbias.vfb"] == pytest.approx(0.803, abs=2e-5)
+    assert start["xbias.vgf"] == pytest.approx(0.9)
+    assert start["xcmp01.tsp"] == pytest.approx(0.05 + (edge(START_CYCLES) - PRE_EDGE) * 1e6, rel=1e-6)
+
+
+def test_a_short_start_run_fails():
+    times = np.linspace(0.0, edge(START_CYCLES - 1), 2001)
+    with pytest.raises(SimulationError, match="does not reach"):
+        start_from_waves(times, line_waves(times), "", ["xcmp01.tsp"])
+
+
+def test_start_names_are_found_under_their_prefix():
+    names = ["time", "xadc.vtail", "xadc.xbias.vfb", "xadc.xbias.vgf", "xadc.xbias.xf#dbody", "xadc.xcmp01.tsp",
+             "xadc.xcmp15.xcore.tsp", "xadc.t1", "vtail"]
+    bias, switches = start_names(names, "xadc.")
+    assert bias == ["xadc.vtail", "xadc.xbias.vfb", "xadc.xbias.vgf"]
+    assert switches == ["xadc.xcmp01.tsp"]
+
+
+def test_a_run_without_the_line_or_switch_nodes_fails():
+    with pytest.raises(SimulationError, match="vfb"):
+        start_names(["vtail", "xcmp01.tsp"], "")
+    with pytest.raises(SimulationError, match="switch"):
+        start_names(["vtail", "xbias.vfb"], "")
+

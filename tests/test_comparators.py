@@ -150,17 +150,18 @@ def test_trim_curve_follows_a_step_that_falls_at_a_carry():
     assert reach_and_step({"a": curve})[1] == pytest.approx(25.8, abs=0.5)
 
 
-def test_deck_starts_every_tail_switch_node_but_comparator_15s(tmp_path):
+def test_start_becomes_ic_lines_and_leaves_the_devices_alone(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=1.8\n")
     corner = Corner("tt", "tt", 1.8, 27.0, None, header, header, tmp_path)
-    tails = {f"{k:02d}": {"tsp": 0.1 + k / 1000, "tsn": 0.2 + k / 1000} for k in range(1, 16)}
-    lines = write_deck(corner, False, tails=tails).read_text().splitlines()
-    started = [line for line in lines if line.startswith(".ic") and ".ts" in line]
-    assert len(started) == 14
-    assert ".ic v(xcmp08.tsp)=0.108000 v(xcmp08.tsn)=0.208000" in started
-    assert ".ic v(xdummy01.tsp)=0.101000 v(xdummy01.tsn)=0.201000" in started
-    assert not any("xcmp15" in line for line in started)
-    assert ".option klu" in lines
-    no_tails = write_deck(corner, False).read_text().splitlines()
-    assert not any(".ts" in line for line in no_tails if line.startswith(".ic"))
+    start = {"vtail": 0.8014, "xbias.vfb": 0.8012, "xbias.xr0.rb": 0.5, "xcmp08.tsp": 0.108, "xdummy01.tsn": 0.201}
+    started = write_deck(corner, False, tmp_path / "measure", start=start).read_text().splitlines()
+    plain = write_deck(corner, False, tmp_path / "start").read_text().splitlines()
+
+    ic = [line for line in started if line.startswith(".ic")]
+    assert ic == [".ic v(vtail)=0.801400 v(xbias.vfb)=0.801200 v(xbias.xr0.rb)=0.500000 v(xcmp08.tsp)=0.108000",
+                  ".ic v(xdummy01.tsn)=0.201000"]
+    assert not any(line.startswith(".ic") for line in plain)
+    assert [line for line in started if line and not line.startswith((".ic", "*"))] == \
+        [line for line in plain if line and not line.startswith("*")]
+    assert ".option method=gear" in started and ".option klu" in started

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from driflash.clocked import PERIOD, initial_lines
+from driflash.clocked import PERIOD
 from driflash.converter import CODE_LATENCY, MAX_STEP, Converter, SimulationError, judge_cosim_messages
 from driflash.ramp import UNKNOWN
 
@@ -88,24 +88,3 @@ def test_code_between_levels_is_unknown():
     converter.vdd = 1.8
 
     assert converter.code(1) is UNKNOWN
-
-
-# ------------------------------------------------------------------------------
-# Settled start
-# ------------------------------------------------------------------------------
-
-def test_bias_snapshot_becomes_ic_lines_inside_the_converter():
-    lines = initial_lines({"vtail": 0.8014, "xbias.vgf": 0.905353, "xbias.xr0.rb": 0.5, "xbias.ao": 1.1,
-                           "xbias.vref": 0.8023}, "xadc")
-
-    ic = [line for line in lines if line.startswith(".ic")]
-    assert len(ic) == 2
-    assert ic[0] == ".ic v(xadc.vtail)=0.801400 v(xadc.xbias.vgf)=0.905353 v(xadc.xbias.xr0.rb)=0.500000 v(xadc.xbias.ao)=1.100000"
-    assert ic[1] == ".ic v(xadc.xbias.vref)=0.802300"
-    assert initial_lines(None, "xadc") == [] and initial_lines({}, "xadc") == []
-
-
-def test_a_bench_that_holds_tail_bias_itself_names_its_nodes_bare():
-    lines = initial_lines({"vtail": 0.8, "xbias.vref": 0.81}, "")
-
-    assert [line for line in lines if line.startswith(".ic")] == [".ic v(vtail)=0.800000 v(xbias.vref)=0.810000"]
