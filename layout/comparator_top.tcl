@@ -135,10 +135,11 @@ proc mos_geometry {name} {
 # ------------------------------------------------------------------------------
 
 # Each row is a cell of its own and feeds the routing channel above it.
-# A pin is {x y net kind}. Kind m1 gets a via1 and a metal2 stub up to its
-# track, kind m4 is a metal4 drop that lands on its track with a via3.
-# Kind strap is a metal4 strap along the track to x = y, and kind plate
-# only stretches the track.
+# A gate whose net has a bus drops along its gate column to that bus
+# through a via1. A pin is {x y net kind}. Kind m1 gets a via1 and a
+# metal2 stub up to its track, kind m4 is a metal4 drop that lands on its
+# track with a via3. Kind strap is a metal4 strap along the track to
+# x = y, and kind plate only stretches the track.
 set row_pins {}
 
 proc add_pin {x y net kind} {
@@ -339,7 +340,12 @@ proc place_row {items} {
         set bar_x1 [expr {min($bar_x1, $gx - 0.18)}]
         set bar_x2 [expr {max($bar_x2, $gx + 0.18)}]
         rect metal1 $bar_x1 $bar_low $bar_x2 $bar_high
-        if {$gate eq $join_net} {
+        if {[dict exists $buses $gate]} {
+            set bus_y [expr {$row_top + [dict get $buses $gate]}]
+            rect metal1 $gx-0.13 $bus_y-0.19 $gx+0.13 $bar_high
+            cut via1 $gx $bus_y 0.26
+            dict lappend bus_x $gate $gx
+        } elseif {$gate eq $join_net} {
             set join_x1 [expr {min($join_x1, $bar_x1)}]
             set join_x2 [expr {max($join_x2, $bar_x2)}]
             lappend join_pins $gx
@@ -458,13 +464,14 @@ proc drivers {stage input output type} {
 # Half of the core, listed from the trim bank towards the axis
 proc core_half {side} {
     global nfet pfet lvt
-    set p     [expr {$side eq "p"}]
-    set half  [expr {$p ? "a" : "b"}]
-    set index [expr {$p ? 1 : 2}]
-    set d     [expr {$p ? "dip" : "din"}]
-    set o     [expr {$p ? "outp" : "outn"}]
-    set r     [expr {$p ? "vrp" : "vrn"}]
-    set v     [expr {$p ? "vbp" : "vbn"}]
+    set p        [expr {$side eq "p"}]
+    set half     [expr {$p ? "a" : "b"}]
+    set index    [expr {$p ? 1 : 2}]
+    set d        [expr {$p ? "dip" : "din"}]
+    set o        [expr {$p ? "outp" : "outn"}]
+    set r        [expr {$p ? "vrp" : "vrn"}]
+    set v        [expr {$p ? "vbp" : "vbn"}]
+    set inverter [expr {$p ? "xni" : "xnn"}]
     return [list \
         {ntap} \
         [list mos xrd$side     $pfet 1    0.15 1 ck    [list vdd $d]] \
@@ -472,8 +479,10 @@ proc core_half {side} {
         [list mos xmpp_$half   $pfet 0.5  0.15 1 outn  {vdd outp}] \
         [list mos xmpn_$half   $pfet 0.5  0.15 1 outp  {vdd outn}] \
         [list mos xrs$side     $pfet 2    0.15 1 ck    [list vdd $r]] \
+        [list mos ${inverter}p $pfet 1    0.15 1 $r    [list vdd ${r}b]] \
         [list mos xtp$side     $pfet 4    0.15 1 rngb  [list $v $r]] \
         {ptap} \
+        [list mos ${inverter}n $nfet 0.5  0.15 1 $r    [list vss ${r}b]] \
         [list mos xpd$side     $nfet 0.42 0.15 1 rngb  [list vss $v]] \
         [list mos xms$side     $nfet 4    0.15 1 ck    [list vss ts$side]] \
         [list mos xtn$side     $nfet 2    0.15 1 rng   [list $v $r]] \
@@ -482,6 +491,8 @@ proc core_half {side} {
         [list mos xmtp_$half   $lvt  4    0.3  2 vtail {tsp vrp tsp}] \
         [list mos xmlp_$half   $nfet 0.5  0.15 1 outn  {dip outp}] \
         [list mos xmln_$half   $nfet 0.5  0.15 1 outp  {din outn}] \
+        [list mos xmdp_$half   $lvt  1.75 0.3  1 vinp  {vrpb vrpb}] \
+        [list mos xmdn_$half   $lvt  1.75 0.3  1 vinn  {vrnb vrnb}] \
         [list mos xdum_i$index $lvt  2    0.3  1 vss   {vss vss}] \
         [list mos xmip_$half   $lvt  2    0.3  2 vinp  {vrp dip vrp}] \
         [list mos xmin_$half   $lvt  2    0.3  2 vinn  {vrn din vrn}]]
@@ -650,7 +661,7 @@ lset channel_pins 1 end+1 [list [grid [expr {$decap_edge - 0.3}]] 0 vss plate]
 
 # matched nets, each pair routed as mirror images about the axis
 set pairs {
-    {dip din} {outp outn} {vinp vinn} {vbp vbn}
+    {dip din} {outp outn} {vinp vinn} {vbp vbn} {vrpb vrnb}
     {trimb0 trimd0} {trimb1 trimd1} {trimb2 trimd2}
     {trimb3 trimd3} {trimb4 trimd4} {trimb5 trimd5}
 }
