@@ -6,14 +6,14 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup test signoff check ramp cycle-time scale scale-crossings crossings trim-drift layout layout-png clean \
-        encoder-bench flow flow-png datasheet-png
+        encoder-bench flow flow-png datasheet-png fullscale
 
 all: encoder
 
 include rtl/encoder.mk
 
 setup:
-	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q -r requirements.txt
 
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -43,6 +43,9 @@ scale: setup
 
 scale-crossings: setup
 	$(PYTHON) -m driflash.scale --crossings
+
+fullscale: setup encoder
+	$(PYTHON) -m driflash.fullscale
 
 layout:
 	rm -rf build/layout

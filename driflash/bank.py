@@ -178,7 +178,7 @@ def session(corner: Corner, range_name: str, codes: Sequence[int] | None, measur
             folder: Path) -> tuple[dict, float, str]:
     """A settled start and one bank session from it, each in a process of its own."""
     corner = replace(corner, workdir=folder)
-    start, start_cpu = settled_start("comparators", corner, range_name == "b", folder / f"bank_{range_name}",
+    start, start_cpu = settled_start(corner, range_name == "b", folder / f"bank_{range_name}",
                                      under_test=EVERY)
     [(result, cpu)] = run_jobs(bank_job, [(corner, range_name, start, codes, measure)], workers=1)
     line = (f"note: range {range_name.upper()} bank at {corner.temp:g} C, {corner.vdd:g} V: level line "

@@ -12,10 +12,9 @@ from typing import Mapping, Sequence
 
 from driflash import dnl, ramp
 from driflash.bank import Measure, bank_run
-from driflash.clocked import Corner, corner_from_environment
+from driflash.clocked import COMMON_MODE, PERIOD, Corner, corner_from_environment
 from driflash.converter import Converter, cosim_messages
 from driflash.search import COMPARATORS, LSB_MV, bisect
-from driflash.start import settled_start
 from driflash.workers import run_jobs
 
 TRIM_WINDOW     = 8.0
@@ -34,22 +33,35 @@ def figure(name: str, value: float) -> str:
 # Converter sessions, one a process
 # ------------------------------------------------------------------------------
 
-def converter_session(job, corner: Corner, range_name: str, *arguments) -> tuple[list[str], float]:
+def converter_session(job, corner: Corner, range_name: str, *arguments, common_mode: float = COMMON_MODE,
+                      period: float = PERIOD) -> tuple[list[str], float]:
     """A settled start of the whole converter and job(converter, *arguments) from it, each in its own process.
 
     d_cosim starts Icarus once a process, so the start run and the measuring
-    session take one each.
+    session take one each. Both run at the same input common mode and clock
+    period, so that their netlists differ by the .ic lines alone.
     """
     folder = corner.workdir / f"range_{range_name}"
-    start, start_cpu = settled_start("converter", corner, range_name == "b", folder)
-    [(lines, cpu)] = run_jobs(converter_job, [(job, replace(corner, workdir=folder), range_name, start, arguments)],
-                              workers=1)
+    [(start, start_cpu)] = run_jobs(converter_start_job, [(replace(corner, workdir=folder / "start"), range_name,
+                                                           common_mode, period)], workers=1)
+    [(lines, cpu)] = run_jobs(converter_job, [(job, replace(corner, workdir=folder), range_name, start, arguments,
+                                               common_mode, period)], workers=1)
     return lines, start_cpu + cpu
 
 
-def converter_job(job, corner: Corner, range_name: str, start: Mapping[str, float], arguments: tuple) -> list[str]:
+def converter_start_job(corner: Corner, range_name: str, common_mode: float = COMMON_MODE,
+                        period: float = PERIOD) -> dict[str, float]:
     corner.workdir.mkdir(parents=True, exist_ok=True)
-    with cosim_messages(corner.workdir), Converter(corner, range_name == "b", start=start) as converter:
+    with cosim_messages(corner.workdir), Converter(corner, range_name == "b", common_mode=common_mode,
+                                                   period=period) as run:
+        return run.settled_start("xadc.")
+
+
+def converter_job(job, corner: Corner, range_name: str, start: Mapping[str, float], arguments: tuple,
+                  common_mode: float = COMMON_MODE, period: float = PERIOD) -> list[str]:
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    with cosim_messages(corner.workdir), Converter(corner, range_name == "b", start=start, common_mode=common_mode,
+                                                   period=period) as converter:
         lines = job(converter, *arguments)
         lines += [f"note: range {range_name.upper()} converter: level line {converter.start_distance(start, 'xadc.'):.3f} "
                   "mV from its settled wave at the first decision",

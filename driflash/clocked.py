@@ -133,12 +133,13 @@ def kit_header(process: str, passives: str, temp: float, vdd: float, seed: int =
 # Deck
 # ------------------------------------------------------------------------------
 
-def clock_pulse(vdd: float) -> list[float]:
+def clock_pulse(vdd: float, period: float = PERIOD) -> list[float]:
     """Parameters of the clock source's pulse, its first rising edge centred on FIRST_EDGE."""
-    return [0.0, vdd, FIRST_EDGE - EDGE / 2, EDGE, EDGE, PERIOD / 2 - EDGE, PERIOD]
+    return [0.0, vdd, FIRST_EDGE - EDGE / 2, EDGE, EDGE, period / 2 - EDGE, period]
 
 
-def deck_preamble(title: str, corner: Corner, includes: Sequence[Path], options: Sequence[str] = ()) -> list[str]:
+def deck_preamble(title: str, corner: Corner, includes: Sequence[Path], options: Sequence[str] = (),
+                  period: float = PERIOD) -> list[str]:
     """Title, includes, options, supplies and the clock source of a clocked deck."""
     for path in includes:
         if not Path(path).is_file():
@@ -169,7 +170,7 @@ def deck_preamble(title: str, corner: Corner, includes: Sequence[Path], options:
         "vground  vss   0  0",
         "",
         "* clock",
-        f"vclock   clks  0  pulse(0 {{vdd}} {' '.join(f'{value:.4g}' for value in clock_pulse(0.0)[2:])})",
+        f"vclock   clks  0  pulse(0 {{vdd}} {' '.join(f'{value:.4g}' for value in clock_pulse(0.0, period)[2:])})",
         f"rclock   clks  clk  {SOURCE_OHMS}",
         "",
     ]
@@ -219,9 +220,9 @@ def initial_lines(start: Mapping[str, float] | None) -> list[str]:
 # Continued transient
 # ------------------------------------------------------------------------------
 
-def edge(cycle: int) -> float:
+def edge(cycle: int, period: float = PERIOD) -> float:
     """Time of the rising clock edge that samples cycle."""
-    return FIRST_EDGE + cycle * PERIOD
+    return FIRST_EDGE + cycle * period
 
 
 def volts_at(times: np.ndarray, volts: np.ndarray, time: float) -> float:
@@ -237,10 +238,13 @@ class ClockedRun:
     start() begins a new one, for example after a change of temperature.
     """
 
-    def __init__(self, session: Session, vdd: float, max_step: float = MAX_STEP):
+    period = PERIOD
+
+    def __init__(self, session: Session, vdd: float, max_step: float = MAX_STEP, period: float = PERIOD):
         self.session = session
         self.vdd = vdd
         self.max_step = max_step
+        self.period = period
         self.time = 0.0
         self.started = False
         self.saved: list[str] = []
@@ -289,11 +293,11 @@ class ClockedRun:
         prefix is the instance path of tail_bias's parent ("" or "xadc.").
         """
         self.saved = []
-        self.advance(edge(START_CYCLES) - PRE_EDGE)
+        self.advance(edge(START_CYCLES, self.period) - PRE_EDGE)
         bias, switches = start_names(self.session.vector_names(), prefix)
         times = self.session.vector("time")
         waves = {name: self.session.vector(name) for name in [*bias, *switches]}
-        return start_from_waves(times, waves, prefix, switches)
+        return start_from_waves(times, waves, prefix, switches, self.period)
 
     def start_distance(self, start: Mapping[str, float], prefix: str) -> float:
         """How far the line sits from its settled wave just before the first sampling edge, in mV."""
@@ -345,16 +349,16 @@ def start_names(names: Sequence[str], prefix: str) -> tuple[list[str], list[str]
 
 
 def start_from_waves(times: np.ndarray, waves: Mapping[str, np.ndarray], prefix: str,
-                     switches: Sequence[str]) -> dict[str, float]:
+                     switches: Sequence[str], period: float = PERIOD) -> dict[str, float]:
     """The settled start from a run of START_CYCLES cycles begun at the operating point.
 
     waves holds every node of tail_bias and its line, whose first values are
     the operating point.
     """
-    read = edge(START_CYCLES) - PRE_EDGE
+    read = edge(START_CYCLES, period) - PRE_EDGE
     if times.size < 2 or times[-1] < read * (1 - 1e-9) or times[0] > 0.0:
         raise SimulationError(f"the start run does not reach {read * 1e9:.3f} ns")
-    span = (times >= read - PERIOD) & (times <= read)
+    span = (times >= read - period) & (times <= read)
     if np.count_nonzero(span) < 2:
         raise SimulationError("the start run holds too few time points in its last cycle")
     start = {name: float(wave[0]) for name, wave in waves.items()}

@@ -387,7 +387,7 @@ def trim_range_job(corner: Corner, range_name: str, start: Mapping[str, float]) 
 
 def trim_range(corner: Corner, range_name: str) -> tuple[dict, float]:
     """A settled start and the trim curves of one range, each in a process of its own."""
-    start, start_cpu = settled_start("comparators", corner, range_name == "b", corner.workdir / f"range_{range_name}",
+    start, start_cpu = settled_start(corner, range_name == "b", corner.workdir / f"range_{range_name}",
                                      under_test=UNDER_TEST)
     [(result, cpu)] = run_jobs(trim_range_job, [(corner, range_name, start)], workers=1)
     return result, start_cpu + cpu
@@ -434,7 +434,7 @@ def trip_job(corner: Corner, start: Mapping[str, float]) -> list[str]:
 
 def trip_bench(corner: Corner) -> None:
     """Trip point of comparator 15 after its trim search, range A, against its nominal +175 mV."""
-    start, start_cpu = settled_start("comparators", corner, False, corner.workdir / "range_a", under_test=UNDER_TEST)
+    start, start_cpu = settled_start(corner, False, corner.workdir / "range_a", under_test=UNDER_TEST)
     [(lines, cpu)] = run_jobs(trip_job, [(corner, start)], workers=1)
     print("\n".join(lines), flush=True)
     print(f"cpu_s: {start_cpu + cpu:.1f}", flush=True)

@@ -17,9 +17,10 @@ from driflash.ngspice import Session, SimulationError
 from driflash.ramp import UNKNOWN
 from driflash.search import COMPARATORS, per_comparator_mv, trim_words
 
-READ_AFTER_EDGE = 4.0e-9
-CODE_LATENCY    = 2.5 * PERIOD
-SOLVER_OPTIONS  = "xtrtol=7 klu"
+READ_AFTER_EDGE     = 4.0e-9
+CODE_LATENCY_CYCLES = 2.5
+CODE_LATENCY        = CODE_LATENCY_CYCLES * PERIOD
+SOLVER_OPTIONS      = "xtrtol=7 klu"
 
 # The whole converter keeps a 100 ps largest step to hold its CPU time, twice
 # the single-comparator benches' step. On comparator 15 alone that step left
@@ -36,7 +37,8 @@ def trim_pins() -> list[str]:
 
 
 def write_deck(corner: Corner, encoder: str = "cosim", options: str = "",
-               start: Mapping[str, float] | None = None) -> Path:
+               start: Mapping[str, float] | None = None, common_mode: float = COMMON_MODE,
+               period: float = PERIOD) -> Path:
     """A deck of the whole converter with every pin driven by a source.
 
     The range is set by altering vrange before the run, so both ranges share
@@ -54,7 +56,7 @@ def write_deck(corner: Corner, encoder: str = "cosim", options: str = "",
         "* KLU factors this matrix in a fifth of the time that Sparse takes.",
         f".option {options or SOLVER_OPTIONS}",
     ]
-    lines = deck_preamble("driflash converter", corner, [ROOT / "circuits/driflash.spice", view], options)
+    lines = deck_preamble("driflash converter", corner, [ROOT / "circuits/driflash.spice", view], options, period)
     lines += [
         "* reset and range",
         "vreset   rsts  0  pwl(0 0 2n 0 2.1n {vdd})",
@@ -63,8 +65,8 @@ def write_deck(corner: Corner, encoder: str = "cosim", options: str = "",
         "rrange   rngs  rng  1k",
         "",
         "* input, 100 ohm differential source",
-        f"vinputp  inps  0  dc {COMMON_MODE}",
-        f"vinputn  inns  0  dc {COMMON_MODE}",
+        f"vinputp  inps  0  dc {common_mode}",
+        f"vinputn  inns  0  dc {common_mode}",
         f"rinputp  inps  vinp  {SOURCE_OHMS}",
         f"rinputn  inns  vinn  {SOURCE_OHMS}",
         "",
@@ -162,10 +164,12 @@ class Converter(ClockedRun):
     """
 
     def __init__(self, corner: Corner, range_b: bool = False, encoder: str = "cosim",
-                 start: Mapping[str, float] | None = None):
-        deck = write_deck(corner, encoder, start=start)
-        super().__init__(Session(deck, corner.workdir, seed=corner.seed or 1), corner.vdd, MAX_STEP)
+                 start: Mapping[str, float] | None = None, common_mode: float = COMMON_MODE,
+                 period: float = PERIOD):
+        deck = write_deck(corner, encoder, start=start, common_mode=common_mode, period=period)
+        super().__init__(Session(deck, corner.workdir, seed=corner.seed or 1), corner.vdd, MAX_STEP, period)
         self.corner = corner
+        self.common_mode = common_mode
         self.range_b = range_b
         self.save(["time", *(f"v(xadc.t{k})" for k in range(1, COMPARATORS + 1)),
                    "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(xadc.vtail)"])
@@ -187,8 +191,8 @@ class Converter(ClockedRun):
         self.close()
 
     def set_input(self, level_mv: float) -> None:
-        self.session.alter("vinputp", "dc", COMMON_MODE + level_mv / 2000.0)
-        self.session.alter("vinputn", "dc", COMMON_MODE - level_mv / 2000.0)
+        self.session.alter("vinputp", "dc", self.common_mode + level_mv / 2000.0)
+        self.session.alter("vinputn", "dc", self.common_mode - level_mv / 2000.0)
 
     def set_trims(self, trims: Sequence[int]) -> None:
         for k, code in enumerate(trim_words(trims), start=1):
@@ -200,23 +204,24 @@ class Converter(ClockedRun):
         self.set_trims(trims)
         first = self.next_cycle
         for i, level in enumerate(levels_mv):
-            change = edge(first + i) - INPUT_LEAD
+            change = edge(first + i, self.period) - INPUT_LEAD
             if change > self.time:
                 self.advance(change)
             self.set_input(level)
         self.next_cycle = first + len(levels_mv) + cycles_after
-        self.advance(edge(self.next_cycle - 1) + READ_AFTER_EDGE + 0.1e-9)
+        self.advance(edge(self.next_cycle - 1, self.period) + READ_AFTER_EDGE + 0.1e-9)
         return first
 
     def level_drift(self) -> str:
         """A note of how far the level line moved between the first and the last cycle run."""
-        first, last = (self.volts("xadc.vtail", edge(cycle) - 0.1e-9) for cycle in (1, self.next_cycle - 1))
+        first, last = (self.volts("xadc.vtail", edge(cycle, self.period) - 0.1e-9)
+                       for cycle in (1, self.next_cycle - 1))
         return (f"note: level line {first * 1e3:.2f} mV before cycle 1 and {last * 1e3:.2f} mV before cycle "
                 f"{self.next_cycle - 1}")
 
     def decision(self, comparator: int, cycle: int) -> bool:
         """Comparator k's own t[k] at the end of cycle."""
-        return self.level_at(f"xadc.t{comparator}", edge(cycle) + READ_AFTER_EDGE)
+        return self.level_at(f"xadc.t{comparator}", edge(cycle, self.period) + READ_AFTER_EDGE)
 
     def thermometer(self, cycle: int) -> list[bool]:
         return [self.decision(k, cycle) for k in range(1, COMPARATORS + 1)]
@@ -228,7 +233,7 @@ class Converter(ClockedRun):
         on the next cke, so the code of edge n is valid from just after edge
         n + 2 to just after edge n + 3.
         """
-        time = edge(cycle) + CODE_LATENCY
+        time = edge(cycle, self.period) + CODE_LATENCY_CYCLES * self.period
         bits = [self.bit_at(f"code{bit}", time) for bit in range(4)]
         if None in bits:
             return UNKNOWN
