@@ -378,7 +378,13 @@ def trim_range_job(corner: Corner, range_name: str, start: Mapping[str, float]) 
             if range_name == "b":
                 codes = {k: nearest_code(curve[k], NOMINAL_MV["b"][k]) for k in UNDER_TEST}
                 bench.set_trims(codes)
-                result["decision"] = decision_time(bench, 15, curve[15][codes[15]])
+                # The curve's one-cycle trials follow a trial a fraction of a
+                # millivolt away, while a decision follows a cycle one LSB below,
+                # which moved comparator 15's trip point by more than the
+                # overdrive at ff_hot. The trip point is bisected again under
+                # that history first.
+                trip = trip_point(bench, 15, curve[15][codes[15]], TRIP_WINDOW, TRIP_RESOLUTION)
+                result["decision"] = decision_time(bench, 15, trip)
         except (SimulationError, BracketError) as error:
             result["error"] = str(error)
         result["cycles"] = bench.cycles_run
