@@ -1390,9 +1390,9 @@ the line as the input device draws its own; in the reset phase the two swap back
 its own side's source node, so the return keeps the time and the side of each device's draw, and
 being lvt like the pair it follows the same threshold over the corners.
 
-It is not in the design: the trim bench at ff_hot stalled with it (section 26.1). The circuit, with
-comparator_top's drawing carrying it (DRC and LVS clean, 7354 um2 against 6710 um2), is kept on the
-git branch charge-return. Its six devices, added to the comparator subcircuit, were:
+It was first left out of the design, because the trim bench at ff_hot stalled with it (section
+26.1). Section 28 puts it in, with Gear integration. Its six devices, in the comparator subcircuit,
+are:
 
 .. code-block:: spice
 
@@ -1580,3 +1580,218 @@ every corner: trim_step 49.25, 53.06 and 48.75 mV at tt, ss_cold and ff_hot, in 
 ``make scale`` and the trim bench of ``make crossings`` use the same comparator decks and now run
 with KLU; they were not run again after this change, so their recorded figures (sections 20 and 21)
 come from the Sparse solver.
+
+
+28. Charge return in the design
+===============================
+
+The six devices of section 26 are now in circuits/comparator.spice with the 3.5 um dummy, and in the
+drawing of comparator_top (layout/comparator_top.tcl): each core half holds the inverter of its own
+side, the pfet beside the source-node reset and the nfet after the p-tap, and one 1.75 um finger of
+each dummy beside the input pair's dummies. An inverter's gate drops along its gate column to the
+metal2 bus of vrp or vrn through a via1. The cell grew from 6710 to 7354 um2 and is DRC and LVS clean
+(71 devices and 15 ports matched, ``signoff run signoff/comparator_top.toml`` on the working tree of
+commit f3a3f5f). Its extracted wiring adds about 38.1 fF to each regeneration node, 28.8 fF to each
+output and 18.9 / 17.1 fF to vrp / vrn, and its trimmed trip point misses +175 mV by 21.4, 26.9 and
+18.4 mV at tt, ss_cold and ff_hot at code 63 (extracted, trip bench of that run), so trimmed_trip
+stays open.
+
+Every transient now integrates with Gear (section 29), and with it the kickback bench at ss_cold
+gave 0.04 LSB (schematic, ``signoff sim signoff/driflash.toml kickback --corner ss_cold`` on the
+working tree at commit c367bae, section 30): comparator 15 tripped at 178.13 mV after -200 and after +200 mV behind 100 ohm, and at
+177.63 and 177.13 mV behind 10 ohm. The trim bench at ss_cold on the same commit went through in
+231 s of CPU with a reach of 63.09 mV, a largest step of 6.00 mV and a decision time of 2.37 ns.
+
+29. Gear and its convergence
+============================
+
+Behind its 50 ohm source the input line is an RC of a few picoseconds, and every clock edge kicks it.
+The trapezoidal rule rings on such a node at every step: at ss_cold, behind 5 ohm, the line flipped
+by 0.7 to 1.7 mV at every 100 ps step through the reset phase, in opposite phase after +200 and
+-200 mV, while every circuit node was reset alike. That ringing gave a 4.25 mV previous-sample
+difference behind 10 ohm, where Gear's rule gave 0.5 mV, so it was a numerical memory, not the
+circuit's. Every ngspice transient of the project now integrates with Gear: the clocked decks through
+INTEGRATION in driflash/clocked.py, and benches/power.cir, startup.cir and noise.cir through
+``.option method=gear``.
+
+**Convergence.** The kickback bench at ss_cold (schematic, ``signoff sim signoff/driflash.toml
+kickback --corner ss_cold``, with the converter's largest step and reltol changed on a copy of the
+working tree between commits c367bae and 8c3cc86, whose converter decks are the same) gave these trip
+points of comparator 15, bisected to 0.25 mV:
+
+.. list-table:: Kickback bench at ss_cold under three integrations, schematic
+   :header-rows: 1
+
+   * - integration, largest step, reltol
+     - 100 ohm after -200 / +200 mV
+     - 10 ohm after -200 / +200 mV
+     - shift (LSB)
+     - CPU (s)
+   * - Gear, 100 ps, 1e-3 (the CI setting)
+     - 178.625 / 178.125
+     - 177.625 / 177.125
+     - 0.04
+     - 600
+   * - Gear, 5 ps, 1e-4
+     - 178.125 / 177.625
+     - 177.125 / 177.125
+     - 0.04
+     - 2539
+   * - trapezoidal, 5 ps, 1e-4
+     - 178.125 / 177.875
+     - 177.125 / 177.125
+     - 0.04
+     - 2786
+   * - Gear, 100 ps, 1e-4
+     - 178.125 / 177.875
+     - 177.375 / 177.125
+     - 0.03
+     - 1157
+   * - Gear, 50 ps, 1e-3
+     - 177.875 / 177.375
+     - 176.875 / 176.875
+     - 0.04
+     - 571
+   * - Gear, 25 ps, 1e-3
+     - 177.625 / 177.125
+     - 176.625 / 176.625
+     - 0.04
+     - 686
+
+The two 5 ps references agree within 0.25 mV, and the shift, the kickback row's figure, is 0.03 to
+0.04 LSB under every setting. The CI setting lies 0.5 mV above the references at three of the four
+trip points, and the 50 and 25 ps steps lie 0.25 to 0.5 mV below them: the absolute trip points
+scatter by about +-0.5 mV with the step, twice the bisection's resolution. Gear at 100 ps and reltol
+1e-4 agrees with both references within 0.25 mV, but took twice the CPU. The converter stays at its
+100 ps step and reltol 1e-3, because the CI run is over its CPU budget already (section 32), and the
+convergence stays open in signoff/pending (gear_convergence). The agreement bench at tt was not run
+under the three settings: at a 5 ps step its two converter sessions would take about 4 CPU hours.
+The CPU figures come from runs beside up to six other simulations, so they compare only roughly (the
+50 ps run beside fewer).
+
+29.1 Pauses that ngspice missed
+-------------------------------
+
+The stalls of sections 14.7 and 26.1, and the tail level deck of range B that stopped between 0.7691
+and 0.7741 us at ss_cold under Gear, all showed a session stepping on past a pause, inside device
+evaluation. The cause found on the paused decks was not a time-step trap. A clocked session
+pauses with ``stop when time = T``, and ngspice sets a breakpoint at T. It drops that breakpoint when
+an accepted time point lies within its smallest breakpoint spacing, 5e-5 of the largest step
+(5 fs at 100 ps), of T; the run then steps over T, the condition "time = T" (met within a few units
+in the last place) never holds, and the transient runs on towards its 50 us end at full cost, which
+looked like a stall. Which pause met such a point depended on every device's sizes and on the
+integration rule, which is why each small change moved the stall.
+
+Fixes: ClockedRun.advance pauses with ``stop when time ge T``, which holds at the breakpoint or one
+time point after it (in a paused RC run both land on T exactly). And every ``tran`` and ``resume``
+in driflash/ngspice.py runs in stretches of 5000 accepted points and fails with its time point when
+more than 5000 points lie within 1 ns (a run held at a tiny step), or when a run passes a pause set
+with ``=`` (tests/test_ngspice.py: a paused run is unchanged by the stretches, a run held at a tiny
+step fails, a pause set 1e-16 s after a time point is passed and fails, and the same pause with
+``ge`` holds one point late). The densest nanosecond of the clocked benches holds about 52 points.
+
+30. Benches that stand alone
+============================
+
+The store of earlier versions (build/store) let the first bench of a corner find the settled level
+line and the trim words and the other benches read them, so a figure depended on which bench ran
+first, and a bench run alone did other work than in the whole run. The store is removed. Each bench
+now finds its own trim words and starts its own level.
+
+**Bank of fifteen comparators.** Trim searches, bisections and the model's comparator runs use the
+fifteen comparators alone (driflash/bank.py), each with its reference bank, SR latch and
+thermometer load, on its own 50 ohm source pair at 0.9 V, with the real clock tree and tail_bias with
+all 30 tails. One cycle then advances all fifteen searches: a trim search takes 14 cycles and a
+bisection to 0.25 mV about 14 more, where the shared input line of the whole converter took 106 and
+105. The trim, linearity and model benches run on the bank alone. The ramp and kickback benches find
+their trim words on the bank at 27 C and 1.8 V and hold them on the whole converter, and the
+agreement bench holds the bank's trim words there and compares the two sets of trip points.
+
+**Settled start.** tail_bias holds the average of the level line at its operating-point value, and
+the line carries a wave of a few millivolts each cycle. A session started from the operating point
+starts about 2 mV off that wave, and its slow loop takes 200 to 300 cycles to recover. Every session
+now starts from a start run of its own deck in a process of its own: three cycles from the operating
+point, every node kept. The measuring session then starts, through .ic lines, with the line and the
+buffer's feedback node at their operating point moved by their offset from their average over the
+third cycle, every other node of tail_bias at its operating point, and each tail switch node as read
+just before the fourth sampling edge (driflash/clocked.py, settled_start). The two decks differ by
+their .ic lines alone, which draw no random numbers, so a mismatch sample draws the same devices in
+both. Every bench prints the line's distance from its settled wave at its first decision.
+
+The runs below were made with ``signoff sim signoff/driflash.toml BENCH --corner C`` on the working
+tree at commit c367bae (schematic), beside up to six other simulations on the machine, while the
+settable clock period of section 31 was added to the same tree (its decks at the default period are
+identical).
+
+.. list-table:: Benches that stand alone, schematic
+   :header-rows: 1
+
+   * - bench, corner
+     - figures
+     - start distance (mV)
+     - CPU (s)
+   * - linearity, tt
+     - dnl_a 0.10 LSB, dnl_b 0.055 LSB, residual_a 2.375 mV, offset 2.125 mV
+     - 0.087 (A), 0.097 (B)
+     - 288, was 860
+   * - ramp, tt
+     - errors_a 0, errors_b 0, 151 converter cycles a range
+     - 0.086 (A), 0.097 (B), converter
+     - 1159
+   * - kickback, ss_cold
+     - shift_lsb 0.04, 64 converter cycles
+     - 0.067, converter
+     - 365
+   * - trim, ss_cold
+     - range 63.09 mV, step 6.00 mV, decision 2.37 ns
+     - 0.070 (A), 0.077 (B)
+     - 231
+
+The tail level bench, whose range-B deck had stalled at ss_cold under Gear, is gone with the store,
+and the trim bench at ss_cold went through. A transient that stops advancing now fails with its
+time point (section 29).
+
+31. Full scale against input common mode and clock
+==================================================
+
+``make fullscale`` (driflash/fullscale.py) finds the trim words of both ranges on the bank at tt,
+27 C, 1.8 V, 0.9 V common mode and 200 MHz, holds them on the whole converter, and bisects all
+fifteen trip points to 0.5 mV at a common mode of 0.88, 0.90 and 0.92 V with the 200 MHz clock and
+at 0.90 V with a 100 MHz clock. The full scale is (T_15 - T_1) x 16/14. It was run on the working
+tree of commit c367bae with the full-scale target added (schematic), in 3580 s of CPU.
+
+.. list-table:: Full scale of the whole converter, tt, trims held (schematic, make fullscale)
+   :header-rows: 1
+
+   * - setting
+     - T_1, T_15 range A (mV)
+     - full scale A (mV)
+     - T_1, T_15 range B (mV)
+     - full scale B (mV)
+   * - 0.88 V, 200 MHz
+     - -155.25, 155.75
+     - 355.4
+     - -319.38, 316.75
+     - 727.0
+   * - 0.90 V, 200 MHz
+     - -174.25, 175.25
+     - 399.4
+     - -349.25, 346.62
+     - 795.3
+   * - 0.92 V, 200 MHz
+     - -194.75, 195.75
+     - 446.3
+     - -379.25, 376.25
+     - 863.4
+   * - 0.90 V, 100 MHz
+     - -174.75, 175.25
+     - 400.0
+     - -349.25, 346.38
+     - 795.0
+
+The full scale moves by 5.69 % (A) and 4.29 % (B) per 10 mV of common mode, the least-squares slope
+over the three points against the full scale at 0.90 V, as it did without charge return (5.6 % and
+4.3 %). The charge return removes the line's common-mode dip, not the reference's dependence on the
+common mode. Halving the clock moves the full scale by +0.14 % (A) and -0.03 % (B), within the
+bisection's 0.5 mV resolution.
+

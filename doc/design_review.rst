@@ -261,24 +261,108 @@ doc/design_notes.rst.
        the trip point follows the common mode at 1.04 mV per millivolt. An ideal common-mode clamp
        still left 0.15 LSB of differential kick (section 17.1).
      - high
-     - A new input stage, whose trip point does not follow the common mode and whose differential
-       gate charge is smaller or neutralized. Not done yet. Dummies that hand the gate charge back,
-       switched from each source node, gave 0.02 LSB at tt (schematic, kickback bench) but stalled
-       the trim bench at ff_hot in a simulator time-step trap and are not in the design (design
-       notes, section 26).
-     - The kickback row (listed in signoff/pending).
+     - Charge return (R29): on each side a dummy of the input device's type hands back the gate
+       charge that the input device draws, switched by an inverter on its source node. The trip
+       point still follows the common mode, which the datasheet states.
+     - The kickback row at every corner.
    * - P5
      - A mismatch sample's level line sits about 24 mV from the nominal one, and starting it
        from the nominal line let the 20 pF filter decay through the whole run (section 14.3).
      - medium
-     - Each sample starts from its own operating point moved by the nominal line's shift.
-     - residual_a and the mismatch rows.
+     - Each session starts from a start run of its own deck (R32), so a sample never starts from
+       another draw's line.
+     - residual_a and the mismatch rows, and the start distance that every bench prints.
    * - P6
      - With the planted bit-4 fault, ngspice stalled in one 5 ns segment of the trim bench's
        range-A run at ff_hot until the bench's limit, and a worker that died would have held
        run_jobs for ever (section 14.7).
      - medium
-     - The stall is a time-step trap of the simulator at one sequence of pauses; the bench's
-       20-minute limit bounds it. run_jobs now fails when a worker dies.
-     - The faults stage and tests/test_workers.py.
+     - A transient that stops advancing fails with its time point (R29), and run_jobs fails when
+       a worker dies.
+     - The faults stage, tests/test_ngspice.py and tests/test_workers.py.
 
+3. Findings on the input line, the benches' shape and the drawn cell
+====================================================================
+
+R26 to R30 come from reading the landed converter, its notes and its runs, and from measurements on
+it at tt and the corners. R31 to R35 come from a second reading of the revised plan. The table below
+holds them. A finding whose part is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The first bench of a corner found the trim words and the settled level line and stored them,
+       and the other benches read them, so a figure depended on which bench ran first and a bench
+       run alone did other work than in the whole run.
+     - high
+     - The store is removed. Each bench finds its own trim words on the fifteen comparators and
+       starts its own level.
+     - Each bench's log, which shows its own trim search and its start distance.
+   * - R27
+     - The whole run took 103 minutes and 583 CPU minutes, because every search on the shared
+       input line advanced one comparator a cycle, and Gear with charge return adds 30 to 45 %.
+     - high
+     - Trim searches, bisections and the model's comparator runs use the fifteen comparators
+       alone, each on its own 50 ohm source pair. The whole converter runs the ramp, kickback,
+       agreement and power rows.
+     - The CPU of the whole run in doc/design_notes.rst, section 31.
+   * - R28
+     - The full scale follows the input common mode by 5.6 % (A) and 4.3 % (B) per 10 mV, so a
+       driver 10 mV off gives a 5 % gain error after trim.
+     - medium, not a row
+     - The datasheet states full scale against common mode, and a host trims at its own common
+       mode. A reference that does not follow the common mode is left for a later version.
+     - ``make fullscale`` (design notes, section 30).
+   * - R29
+     - With charge return the trapezoidal rule gave 0.24 LSB of kickback at ss_cold, a false
+       memory of the previous sample, and stalled the trim bench at ff_hot.
+     - high
+     - Every transient integrates with Gear, and a transient that stops advancing fails with its
+       time point.
+     - The kickback row at every corner and the convergence runs of design notes, section 29.
+   * - R30
+     - The drawn cell's wiring adds 35.6 fF to each regeneration node, 24.9 fF to each output and
+       15 fF to each source node, and its trimmed trip point misses +175 mV by 17.6 to 27.6 mV.
+     - high
+     - A wiring budget carried by every schematic comparator, and a compact drawing within it.
+       Not built yet.
+     - trimmed_trip (listed in signoff/pending).
+   * - R31
+     - Trim words found on the bank and held on the converter add the bank-to-converter
+       difference, up to 2 mV, to the range ends.
+     - medium
+     - The range-A scale budget tightens to +-3.1 %.
+     - The ramp rows at every corner, which hold the bank's trim words on the converter.
+   * - R32
+     - d_cosim cannot start Icarus twice in a process, so a converter session cannot restart
+       after its settling cycles.
+     - high
+     - Three cycles of the bench's own deck run in a process of their own, and the measuring
+       session starts once from their offset.
+     - The start distance that every bench prints, within 0.2 mV.
+   * - R33
+     - Gear was adopted on figures that it changed, checked on comparator 15 alone.
+     - high
+     - The kickback bench at ss_cold was run with Gear and with the trapezoidal rule at a 5 ps
+       largest step and reltol 1e-4.
+     - Design notes, section 29.
+   * - R34
+     - Range B needs about +-105 mV of reach with no step over 4.5 mV, which only a seventh bit
+       gives. Not built yet.
+     - high
+     - A seventh trim bit, with the trim bench measuring its codes in parallel on repeated
+       instances.
+     - trim_step and trim_range (listed in signoff/pending).
+   * - R35
+     - The power budget was not reopened for the wiring budget and the charge-return inverters.
+     - medium
+     - The power bench is rerun with the charge-return devices. The wiring budget is not built
+       yet.
+     - The power row.

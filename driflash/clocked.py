@@ -156,8 +156,8 @@ def deck_preamble(title: str, corner: Corner, includes: Sequence[Path], options:
     lines += [
         "* options",
         "* The trapezoidal rule rings on the input line behind its source after",
-        "* every fast edge, which faked a memory of the previous sample and",
-        "* stalled paused runs, so every transient integrates with Gear.",
+        "* every fast edge, which faked a memory of the previous sample, so",
+        "* every transient integrates with Gear.",
         f".option {INTEGRATION}",
         *options,
         "",
@@ -271,7 +271,12 @@ class ClockedRun:
         if time <= self.time:
             raise SimulationError(f"cannot run back to {time:.4g} s from {self.time:.4g} s")
         self.session.command("delete all")
-        self.session.command(f"stop when time = {time:.6e}")
+        # ngspice sets a breakpoint at the pause, but drops it when an
+        # accepted point lies within 5e-5 of the largest step of it; then
+        # "time = T" never holds and the run went on towards RUN_END, which
+        # looked like a stall. "time ge T" is met at the breakpoint or one
+        # point after it.
+        self.session.command(f"stop when time ge {time:.6e}")
         if self.started:
             self.session.command("resume")
         else:

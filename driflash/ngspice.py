@@ -19,6 +19,14 @@ LOG_NAME        = "ngspice.log"
 MESSAGE_LINES   = 20
 MESSAGE_VECTORS = 40
 
+# Every tran and resume fails once more than GUARD_POINTS accepted time
+# points lie within GUARD_SPAN of simulated time, so that a transient held at
+# a tiny step stops with the time it stuck at. The densest nanosecond of the
+# clocked benches holds 52 points at a 50 or 100 ps largest step, and a run
+# at a 5 ps largest step needs at least 200.
+GUARD_SPAN      = 1e-9
+GUARD_POINTS    = 5000
+
 # The same settings as the .spiceinit that signoff writes for its own decks
 # on this kit. libngspice reads no .spiceinit, so every session issues them
 # before it sources a deck, and the kit's models then run under one mode.
@@ -31,7 +39,12 @@ SETTINGS = (
 )
 
 ANALYSES = {"ac", "dc", "disto", "noise", "op", "pz", "run", "sens", "sp", "tf", "tran"}
+GUARDED  = {"tran", "resume"}
 REFUSED  = {"quit", "exit", "bg_run", "bg_halt", "bg_resume", "bg_ctrl"}
+
+# Pauses as a caller sets them and as status lists them
+TIME_STOP        = re.compile(r"(?i)stop\s+when\s+time\s*(?:=|eq)\s*([-+0-9.eE]+)")
+TIME_STOP_LISTED = re.compile(r"\d+\s+stop\s+when\s+time\s+=\s+([-+0-9.eE]+)")
 
 # A line is taken as a failure when it matches any of these. Recovered
 # trouble such as "Warning: singular matrix" followed by a good operating
@@ -145,6 +158,17 @@ class _Library:
                 i += 1
         return found
 
+    def length(self, name: str) -> int:
+        info = self.handle.ngGet_Vec_Info(name.encode())
+        return max(info.contents.length, 0) if info else 0
+
+    def real_slice(self, name: str, start: int, stop: int) -> np.ndarray:
+        """A copy of values start to stop of a real vector, without copying the rest."""
+        info = self.handle.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real_data or stop > info.contents.length:
+            raise SimulationError(f"vector {name} holds no real values {start} to {stop}")
+        return np.ctypeslib.as_array(info.contents.real_data, (stop,))[start:].copy()
+
     def vector(self, name: str) -> np.ndarray | None:
         info = self.handle.ngGet_Vec_Info(name.encode())
         if not info:
@@ -184,7 +208,7 @@ class Session:
     is closed.
     """
 
-    def __init__(self, deck: Path, workdir: Path, seed: int = DEFAULT_SEED):
+    def __init__(self, deck: Path, workdir: Path, seed: int = DEFAULT_SEED, guard_points: int = GUARD_POINTS):
         global _open_session
         deck = Path(deck).resolve()
         workdir = Path(workdir)
@@ -199,8 +223,13 @@ class Session:
             raise SessionError(f"deck path {deck} contains a space or quote, which ngspice cannot source")
         if isinstance(seed, bool) or not isinstance(seed, int) or seed <= 0:
             raise ValueError(f"seed must be a positive integer, got {seed!r}")
+        if isinstance(guard_points, bool) or not isinstance(guard_points, int) or guard_points < 2:
+            raise ValueError(f"guard_points must be an integer of at least 2, got {guard_points!r}")
 
         self.deck = deck
+        self.guard_points = guard_points
+        self.densest = (0, 0.0)
+        self.pauses: list[float] = []
         self.workdir = workdir
         self.seed = seed
         self.library = _shared_library()
@@ -230,7 +259,10 @@ class Session:
     # --------------------------------------------------------------------------
 
     def command(self, text: str) -> list[str]:
-        """Runs one ngspice command and returns the lines it printed."""
+        """Runs one ngspice command and returns the lines it printed.
+
+        tran and resume run under the time-step guard (GUARD_POINTS).
+        """
         if self.closed:
             raise SessionError("the ngspice session is closed")
         text = text.strip()
@@ -247,6 +279,23 @@ class Session:
             self.log.write(f"> setseed {self.seed}\n")
             library.command(f"setseed {self.seed}")
 
+        try:
+            lines = self._guarded(text, verb, library) if verb in GUARDED else self._send(text, library)
+        except SimulationError:
+            if verb in ANALYSES:
+                self.plot = None
+            raise
+
+        pause = TIME_STOP.fullmatch(text)
+        if pause:
+            self.pauses.append(float(pause.group(1)))
+        elif re.fullmatch(r"(?i)delete\s+all", text):
+            self.pauses = []
+        if verb in ANALYSES:
+            self.plot = library.current_plot()
+        return [_strip_stream(line) for line in lines]
+
+    def _send(self, text: str, library: _Library) -> list[str]:
         self.log.write(f"> {text}\n")
         status, lines = library.command(text)
         self.log.flush()
@@ -257,13 +306,116 @@ class Session:
         elif status != 0:
             failed.append(f"ngSpice_Command returned {status}")
         if failed:
-            if verb in ANALYSES:
-                self.plot = None
             raise SimulationError(self._failure(text, lines, failed))
+        return lines
 
-        if verb in ANALYSES:
-            self.plot = library.current_plot()
-        return [_strip_stream(line) for line in lines]
+    # --------------------------------------------------------------------------
+    # Time-step guard
+    # --------------------------------------------------------------------------
+
+    def _guarded(self, text: str, verb: str, library: _Library) -> list[str]:
+        """Runs tran or resume in stretches of guard_points accepted time points, checking each stretch.
+
+        ngspice's own "stop after" pauses the analysis at a point count
+        without forcing a time point, so the stretches leave the solution
+        unchanged. The guard's stops are deleted again before returning,
+        because a later analysis counts its points from zero.
+        """
+        checked = 0 if verb == "tran" else self._points(library)
+        lines: list[str] = []
+        while True:
+            now = self._time(library, checked - 1) if checked else -math.inf
+            numbers = self._arm(library, checked + self.guard_points, now)
+            try:
+                stretch = self._send(text, library)
+            finally:
+                self._send("delete " + " ".join(map(str, numbers)), library)
+            lines += stretch
+            reached = self._points(library)
+            self._check(library, checked, reached)
+            met = [re.match(r"\s*(\d+)\s*: condition met", _strip_stream(line)) for line in stretch]
+            if not any(found and int(found.group(1)) in numbers for found in met):
+                return lines
+            checked, text = reached, "resume"
+
+    def _arm(self, library: _Library, points: int, now: float) -> list[int]:
+        """Sets the guard's stops and returns their breakpoint numbers.
+
+        One stop pauses the run after the given point count. Every pause of
+        the caller still ahead gets a stop just past it, so that a pause that
+        ngspice misses (see _check) is caught one time point late.
+        """
+        self._send(f"stop after {points}", library)
+        listed = self._listed(library)
+        shown = [float(found.group(1)) for found in (TIME_STOP_LISTED.fullmatch(line) for line in listed) if found]
+        self.pauses = [pause for pause in self.pauses
+                       if any(abs(pause - value) <= 1e-5 * abs(pause) for value in shown)]
+        ahead = [pause for pause in self.pauses if pause > now]
+        for pause in ahead:
+            self._send(f"stop when time gt {pause:.17g}", library)
+        if ahead:
+            listed = self._listed(library)
+
+        first = [int(found.group(1)) for found in (re.fullmatch(rf"(\d+)\s+stop\s+after\s+{points}", line)
+                                                    for line in listed) if found]
+        if not first:
+            raise SimulationError(f"ngspice did not list the guard's stop after {points} points")
+        numbers = [int(found.group(1)) for found in (re.match(r"(\d+)\s+stop\b", line) for line in listed)
+                   if found and int(found.group(1)) >= first[-1]]
+        if len(numbers) != 1 + len(ahead):
+            raise SimulationError(f"ngspice listed {len(numbers)} of the guard's {1 + len(ahead)} stops")
+        return numbers
+
+    def _listed(self, library: _Library) -> list[str]:
+        return [_strip_stream(line).strip() for line in self._send("status", library)]
+
+    def _time(self, library: _Library, index: int) -> float:
+        return float(library.real_slice(f"{library.current_plot()}.time", index, index + 1)[0])
+
+    def _points(self, library: _Library) -> int:
+        plot = library.current_plot()
+        return library.length(f"{plot}.time") if plot else 0
+
+    def _check(self, library: _Library, checked: int, reached: int) -> None:
+        """Fails if the time points checked to reached crowd into GUARD_SPAN or run past a pause."""
+        if reached <= checked:
+            return
+        limit = self.guard_points
+        first = max(0, checked - limit)
+        times = library.real_slice(f"{library.current_plot()}.time", first, reached)
+
+        new = np.arange(checked - first, times.size)
+        counts = new - np.searchsorted(times, times[new] - GUARD_SPAN, side="right") + 1
+        densest = int(np.argmax(counts))
+        if counts[densest] > self.densest[0]:
+            self.densest = (int(counts[densest]), float(times[new[densest]]))
+
+        if times.size > limit:
+            spans = times[limit:] - times[:-limit]
+            stuck = np.nonzero(spans < GUARD_SPAN)[0]
+            if stuck.size:
+                i = int(stuck[0])
+                self.log.write(f"# time-step guard: {limit + 1} time points from {times[i]:.9e} "
+                               f"to {times[i + limit]:.9e} s\n")
+                raise SimulationError(
+                    f"ngspice stuck at {times[i + limit] * 1e9:.6f} ns of simulated time: {limit + 1} accepted "
+                    f"time points within {spans[i] * 1e12:.4g} ps, against a limit of {limit} a "
+                    f"{GUARD_SPAN * 1e9:g} ns span (deck {self.deck})")
+
+        # ngspice drops a breakpoint that lies within its smallest breakpoint
+        # spacing (5e-5 of the largest step) of an accepted time point, but
+        # "stop when time = T" holds only within 3 ULPs of T. Such a pause is
+        # never met, and the transient ran on towards its stop time, which
+        # looked like a stall.
+        before = times[checked - first - 1] if checked > 0 else -math.inf
+        passed = [pause for pause in self.pauses if before < pause * (1 - 1e-12) and times[-1] > pause * (1 + 1e-12)]
+        if passed:
+            self.log.write(f"# pause at {passed[0]:.9e} s passed, now at {times[-1]:.9e} s\n")
+            raise SimulationError(
+                f"ngspice ran past its pause at {passed[0] * 1e9:.6f} ns of simulated time without stopping "
+                f"and is at {times[-1] * 1e9:.6f} ns: it dropped the pause's breakpoint beside an accepted "
+                f"time point, so 'stop when time = T' never held; 'stop when time ge T' is met one time "
+                f"point late instead (deck {self.deck})")
 
     def _failure(self, text: str, lines: list[str], failed: list[str]) -> str:
         shown = [line for line in lines if line.startswith("stderr")] + failed
@@ -343,6 +495,9 @@ class Session:
         if self.closed:
             return
         try:
+            count, time = self.densest
+            self.log.write(f"# densest {GUARD_SPAN * 1e9:g} ns of simulated time: {count} accepted time points, "
+                           f"ending at {time * 1e9:.4f} ns\n")
             if self.library.exit_status is None:
                 for text in ("destroy all", "remcirc"):
                     self.log.write(f"> {text}\n")

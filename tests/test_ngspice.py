@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from driflash.ngspice import SETTINGS, MissingVectorError, Session, SessionError, SimulationError
+from driflash.ngspice import GUARD_POINTS, SETTINGS, MissingVectorError, Session, SessionError, SimulationError
 
 ROOT  = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -91,6 +91,84 @@ def test_xspice_inverter_runs(tmp_path):
         session.tran(10e-9, 2e-6)
         assert value_at(session, "v(out)", 0.5e-6) == pytest.approx(1.8, abs=1e-3)
         assert value_at(session, "v(out)", 1.9e-6) == pytest.approx(0.0, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Time-step guard
+# ------------------------------------------------------------------------------
+
+def paused_rc_run(session, pauses):
+    session.command("stop when time = 1e-6")
+    session.command("tran 10n 5u 0 10n")
+    for pause in pauses:
+        session.command("delete all")
+        session.command(f"stop when time = {pause:.17g}")
+        session.command("resume")
+    return session.vector("time"), session.vector("out")
+
+
+def test_guard_leaves_a_paused_run_unchanged(tmp_path):
+    with Session(RC, tmp_path) as session:
+        times, volts = paused_rc_run(session, [2e-6, 3e-6])
+        assert times[-1] == pytest.approx(3e-6, rel=1e-12)
+        densest, _ = session.densest
+    assert 2 <= densest < 100
+
+    # A limit at the densest nanosecond splits the run into many stretches.
+    with Session(RC, tmp_path, guard_points=densest) as session:
+        guarded_times, guarded_volts = paused_rc_run(session, [2e-6, 3e-6])
+        assert not any("stop after" in line for line in session.command("status"))
+
+    assert np.array_equal(guarded_times, times)
+    assert np.array_equal(guarded_volts, volts)
+    assert "densest 1 ns of simulated time" in (tmp_path / "ngspice.log").read_text()
+
+
+def test_guard_fails_a_run_held_at_a_tiny_step(tmp_path):
+    with Session(RC, tmp_path) as session:
+        with pytest.raises(SimulationError, match=rf"stuck at 0\.0\d+ ns of simulated time: {GUARD_POINTS + 1} "
+                                                  "accepted time points"):
+            session.tran(1e-15, 1e-6, max_step=1e-15)
+        with pytest.raises(MissingVectorError):
+            session.vector("time")
+
+        assert rc_run(session) == pytest.approx(1 - math.exp(-1), rel=0.02)
+
+
+def test_guard_with_a_tiny_limit_fails_a_healthy_run(tmp_path):
+    with Session(RC, tmp_path, guard_points=2) as session:
+        with pytest.raises(SimulationError, match=r"stuck at 0\.0\d+ ns of simulated time: 3 accepted"):
+            rc_run(session)
+        with pytest.raises(MissingVectorError):
+            session.vector("time")
+
+
+def test_passed_pause_fails(tmp_path):
+    with Session(RC, tmp_path) as session:
+        paused_rc_run(session, [])
+        session.command("delete all")
+        session.command("resume")
+        grid = session.vector("time")
+    point = float(grid[np.searchsorted(grid, 2e-6)])
+
+    # ngspice drops a breakpoint set within 0.5 ps (its smallest breakpoint
+    # spacing at a 10 ns step) after a time point, and the pause never holds.
+    with Session(RC, tmp_path) as session:
+        with pytest.raises(SimulationError, match=rf"ran past its pause at {point * 1e9:.6f} ns"):
+            paused_rc_run(session, [point + 1e-16])
+
+    with Session(RC, tmp_path) as session:
+        paused_rc_run(session, [])
+        session.command("delete all")
+        session.command(f"stop when time ge {point + 1e-16:.17g}")
+        session.command("resume")
+        assert session.vector("time")[-1] == pytest.approx(point, abs=11e-9)
+        assert session.vector("time")[-1] > point
+
+
+def test_guard_limit_is_checked(tmp_path):
+    with pytest.raises(ValueError, match="guard_points"):
+        Session(RC, tmp_path, guard_points=1)
 
 
 # ------------------------------------------------------------------------------
