@@ -29,7 +29,7 @@ The block diagram below shows the signal path.
 
 Every figure below names the run that made it and whether it comes from the schematic, the
 extracted layout or the real-number model. Figures marked "whole run" come from one ``.ci/run`` on a
-clean clone of commit 53cc4cb (section 9 gives its verdict). This version is not signed off.
+clean clone of commit 631f46d (section 9 gives its verdict). This version is not signed off.
 
 2. Pins
 =======
@@ -90,16 +90,54 @@ the process and the passives as listed.
    * - corner ff_hot
      - fast devices, res and cap low, 1.89 V, 85 C
 
-The trip point of a comparator follows the input common mode by about 1.04 mV per millivolt (tt,
-comparators alone, schematic; doc/design_notes.rst section 17.1), so the common mode must be held
-close to 0.9 V.
+The references follow the input common mode, so the full scale does too, and the common mode must
+be held close to 0.9 V, or the trim words found at the host's own common mode. The table gives the
+outermost trip points T_1 and T_15 of the whole converter and its full scale, (T_15 - T_1) x 16/14,
+with the trim words of 0.9 V and 200 MHz held (``make fullscale`` at tt, 27 C, 1.8 V, schematic, on
+the working tree of commit c367bae with the full-scale target added; trip points bisected to 0.5 mV;
+doc/design_notes.rst section 31).
+
+.. list-table:: Full scale against input common mode and clock (tt, schematic, make fullscale)
+   :header-rows: 1
+
+   * - common mode, clock
+     - T_1 / T_15, range A (mV)
+     - full scale A (mV)
+     - T_1 / T_15, range B (mV)
+     - full scale B (mV)
+   * - 0.88 V, 200 MHz
+     - -155.25 / 155.75
+     - 355.4
+     - -319.38 / 316.75
+     - 727.0
+   * - 0.90 V, 200 MHz
+     - -174.25 / 175.25
+     - 399.4
+     - -349.25 / 346.62
+     - 795.3
+   * - 0.92 V, 200 MHz
+     - -194.75 / 195.75
+     - 446.3
+     - -379.25 / 376.25
+     - 863.4
+   * - 0.90 V, 100 MHz
+     - -174.75 / 175.25
+     - 400.0
+     - -349.25 / 346.38
+     - 795.0
+
+The full scale moves by 5.69 % per 10 mV of common mode in range A and 4.29 % in range B (least-squares
+slope over the three common modes). Halving the clock to 100 MHz moves it by +0.14 % (A) and
+-0.03 % (B), within the bisection's resolution.
 
 4. Static characteristics
 =========================
 
 The table gives the static figures at the three corners, with the trim words found at 27 C and 1.8 V
 for each process and held. DNL and residual error come from trip points bisected to 0.25 mV on the
-whole transistor converter.
+fifteen transistor comparators alone, each on its own 50 ohm source pair with the real clock tree,
+SR latches and tail level; the ramp and kickback rows run the whole converter with those trim words,
+and the agreement row in section 5 gives how far the two sets of trip points lie apart.
 
 .. list-table:: Static characteristics (schematic unless noted)
    :header-rows: 1
@@ -112,55 +150,56 @@ whole transistor converter.
      - source
    * - ramp, samples miscoded, range A / B
      - 0 / 0
-     - 4 / 0
+     - 0 / 0
      - 0 / 0
      - 0
      - whole run, ramp bench
    * - DNL after trim, range A (LSB)
-     - 0.22
-     - 0.464
-     - 0.244
+     - 0.10
+     - 0.194
+     - 0.163
      - 0.5
      - whole run, linearity bench
    * - DNL after trim, range B (LSB)
-     - 0.198
-     - 0.224
-     - 0.425
+     - 0.055
+     - 0.22
+     - 0.145
      - 0.5
      - whole run, linearity bench
    * - residual trip-point error after trim, range A (mV)
-     - 3.125
+     - 2.375
      -
      -
      - 4
      - whole run, linearity bench, at the trim condition
    * - input-referred noise at 85 C (mV rms)
      - 0.767
-     - 0.996
-     - 0.636
+     - 0.994
+     - 0.633
      - 1.5
      - whole run, noise bench (.noise estimate with the level's share)
    * - kickback, range A (LSB)
-     - 0.47
-     - 0.40
-     - 0.59
+     - 0.02
+     - 0.04
+     - 0.04
      - 0.1
      - whole run, kickback bench
    * - power, range B (mW)
-     - 3.44
+     - 3.60
      -
      -
      - 5
      - whole run, power bench
 
 Over the eight mismatch samples at tt (whole run, linearity bench, schematic) the DNL after trim
-was 0.10 to 0.415 LSB in range A and 0.075 to 0.166 LSB in range B, and the residual error 1.9 to
-8.1 mV in range A, which misses 4 mV in samples 1 and 2. The offset before trim had a sigma of 9.3 mV.
+was 0.10 to 0.16 LSB in range A and 0.055 to 0.105 LSB in range B, and the residual error 1.875 to
+2.625 mV in range A, against 4 mV. The offset before trim had a sigma of 10.3 mV.
 
 The trip point of comparator 15, trimmed at 27 C and 1.8 V and held, stays within -1.44 to +2.00 %
 of its value over -40 to 85 C and 1.71 to 1.89 V at tt, ss and ff in both ranges (``make scale``,
-schematic, on the circuits of commit 8f0e19d, which no later commit changed; doc/design_notes.rst section 21). That is the
-converter's gain error over supply and temperature.
+schematic, on the circuits of commit 8f0e19d, before the charge-return devices, and not run on this
+version; doc/design_notes.rst section 21). That is the converter's gain error over supply and
+temperature.
 
 .. figure:: datasheet_linearity.png
 
@@ -186,21 +225,21 @@ SFDR.
      - limit
      - source
    * - SNDR (dB)
-     - 25.79
-     - 25.35
-     - 25.71
+     - 25.70
+     - 25.28
+     - 25.69
      - at least 23.5
      - whole run, model bench
    * - SFDR (dB)
-     - 36.57
-     - 35.07
-     - 35.17
+     - 35.69
+     - 35.45
+     - 35.55
      - at least 30
      - whole run, model bench
    * - model trip points against the whole converter, worst of both ranges (mV)
-     - 14.75
-     - 15.08
-     - 18.13
+     - 3.755
+     - 2.255
+     - 5.255
      - at most 2
      - whole run, agreement bench, schematic converter against the model
 
@@ -226,7 +265,7 @@ edge n+2 to just after edge n+3, and a host captures it on edge n+3.
      - 3 clock cycles
      - by construction
    * - decision at 0.25 mV, range B, with the SR latch set (ns), tt / ss_cold / ff_hot
-     - 1.363 / 2.338 / 0.982, against a 2.2 ns budget
+     - 1.343 / 2.324 / 0.943, against a 2.2 ns budget
      - whole run, trim bench, schematic
    * - encoder worst setup slack, 5 % derate
      - 1.32 ns
@@ -241,7 +280,7 @@ edge n+2 to just after edge n+3, and a host captures it on edge n+3.
 Each comparator has a 6-bit offset-binary trim word. Bit b moves 2^b units of gate capacitance from
 the vinn-side regeneration node to the vinp-side one, so the trim load is the same for every code.
 The trim words are found for each range at 27 C and 1.8 V by successive approximation on the
-comparators' own decisions, with the nearest of the two final codes kept, and are held over supply
+decisions of the fifteen comparators alone, with the nearest of the two final codes kept, and are held over supply
 and temperature. A host reloads all 90 trim pins when it changes rng. After a change of rng the tail
 level follows the line's time constant of about 240 ns (tail level bench), so a host waits about
 2 us, an estimate from that time constant, before it uses the codes.
@@ -255,14 +294,14 @@ level follows the line's time constant of about 240 ns (tail level bench), so a 
      - ff_hot
      - limit
    * - signed reach, smaller sign, worst range (mV)
-     - 90.78
-     - 62.81
-     - 113.8
+     - 90.84
+     - 63.09
+     - 114.1
      - at least 50
    * - largest step (mV)
      - 5.25
-     - 6.188
-     - 5.688
+     - 6.00
+     - 5.562
      - at most 6
 
 .. figure:: datasheet_trim.png
@@ -275,11 +314,12 @@ level follows the line's time constant of about 240 ns (tail level bench), so a 
 
 comparator_top, comparator 15 with reference_bank_7, is drawn by a Magic script from the kit's
 device generators (layout/comparator_top.tcl). The input pair, tails and latch are placed
-common-centroid about one axis with dummies, and the trim banks are mirrored about it. The cell is
-DRC- and LVS-clean and covers 6710 um2 (whole run). Its extracted netlist, with wiring capacitance
-only, trims comparator 15 to 17.6 to 27.6 mV below +175 mV at trim code 63, against 4 mV: the wiring
-adds about 36 fF to each regeneration node and 25 fF to each output, which the plates were not sized
-for (doc/design_notes.rst section 18). The converter benches therefore run comparator 15 from its
+common-centroid about one axis with dummies, the trim banks are mirrored about it, and each core half
+holds its charge-return inverter and a finger of each dummy. The cell is DRC- and LVS-clean and covers
+7354 um2 (whole run). Its extracted netlist, with wiring capacitance only, trims comparator 15 to
+18.4 to 26.9 mV below +175 mV at trim code 63, against 4 mV (whole run, trip bench): the wiring adds
+about 38 fF to each regeneration node and 29 fF to each output, which the plates were not sized for
+(doc/design_notes.rst sections 18 and 28). The converter benches therefore run comparator 15 from its
 schematic.
 
 .. figure:: comparator_top_layout.png
@@ -298,16 +338,15 @@ The encoder's routed layout (``make flow-png``) is shown below.
 The whole run ended SIGNOFF OPEN: every failed item is on the pending list, signoff/pending, which
 gives each item's best figure and reason. In short:
 
-- kickback misses its 0.1 LSB at every corner, because the input devices' gate charge lowers the
-  input common mode during each evaluation and the trip point follows the common mode;
-- ramp_a at ss_cold and residual_a in two mismatch samples miss, with trip points that move between
-  the search and the ramp by up to 9 mV;
-- trim_step is 6.19 mV at ss_cold, just over 6 mV, so the planted trim fault cannot be
-  told from it;
+- the model's trip points, taken from the fifteen comparators alone, lie outside the whole
+  converter's by up to 3.755, 2.255 and 5.255 mV at tt, ss_cold and ff_hot, mostly in range B,
+  against 2 mV: on the converter the fifteen comparators' differential input currents add on the
+  shared 50 ohm source, which each comparator alone does not see (behind 5 ohm a side the difference
+  falls to 1.25 mV; doc/design_notes.rst section 33);
 - the extracted comparator_top misses its trimmed trip point, so no converter bench runs it
   extracted;
-- the model's trip points lie outside the whole converter's by up to 18.13 mV, because the
-  comparators alone, from which the model takes them, do not share the input line whose common mode
-  falls in each evaluation; the model's SNDR therefore stands for a converter whose trip points sit
-  where each comparator's own trim search puts them;
-- the whole run exceeds its CPU budget of 240 CPU minutes.
+- the decision at 0.25 mV in range B takes 2.324 ns at ss_cold, over its own 2.2 ns budget;
+- the trim step at ss_cold is 6.00 mV, at its limit with no margin;
+- the converter's 100 ps time step puts trip points 0.5 mV from a 5 ps reference at ss_cold
+  (section 29);
+- the whole run took 487 CPU minutes against its budget of 200 (section 32).

@@ -1795,3 +1795,111 @@ over the three points against the full scale at 0.90 V, as it did without charge
 common mode. Halving the clock moves the full scale by +0.14 % (A) and -0.03 % (B), within the
 bisection's 0.5 mV resolution.
 
+
+32. CPU of the whole run
+========================
+
+The whole ``.ci/run`` on a clean clone of commit 631f46d with an empty HOME (``HOME=$(mktemp -d)
+CI=true bash .ci/run``, nothing else running on the machine's 8 cores) ended SIGNOFF OPEN for both
+configurations with every failed item on the pending list, in 80.8 minutes of wall time and 487 CPU
+minutes (483 user, 4 system). The table gives each bench's CPU as it printed it (cpu_s, its own
+process and its workers) and its cycles. A bank trim search is 14 cycles and a bank start 3 more.
+
+.. list-table:: CPU of the benches in the whole run of commit 631f46d (schematic)
+   :header-rows: 1
+
+   * - bench
+     - tt / ss_cold / ff_hot CPU (s)
+     - cycles
+   * - ramp
+     - 2113 / 2237 / 2017
+     - a range: bank trim search, then 151 converter cycles
+   * - agreement
+     - 1463 / 1873 / 1664
+     - a range: bank trim search and bisection (28 cycles at tt), then 91 (tt) or 121 (corners)
+       converter cycles
+   * - linearity
+     - 781 / 1043 / 973; mismatch samples 1 to 8 at tt: 548 to 822, 5675 in all
+     - a range: bank trim search and bisection, 28 to 46 cycles at tt
+   * - kickback
+     - 471 / 532 / 451
+     - bank trim search, then 64 converter cycles
+   * - model
+     - 357 / 522 / 429
+     - bank trim search, bisection and decision delays (48 cycles at tt), and the noise runs
+   * - trim
+     - 452 / 470 / 433
+     - 274 to 298 cycles a range, comparators 8 and 15 at every code
+   * - planted faults
+     - 2442 in all, 10.4 minutes of wall time
+     - the trim fault's trim bench (403 to 415 s a corner) and the swapped-bank fault's model bench
+       (345 to 501 s a corner)
+
+Under the run's load (a load average of 9 to 13 on 8 cores for most of it) a bench took 1.6 to 2.7
+times the CPU that it took alone: the trim bench at tt 452 against 271 s, the linearity bench at tt
+781 against 288 s, the ramp at tt 2113 against 1159 s. The converter's cycle costs 2.2 to 2.6 s
+alone and about 6 to 7 s in the whole run. So the budget of 200 CPU minutes is missed by a factor of
+2.4, and every ramp and agreement run and the linearity runs at ss_cold and ff_hot exceed 15 CPU
+minutes. The converter benches (ramp, agreement, kickback) take 54 % of the 399 CPU minutes that the
+benches printed (the planted faults, 41, come on top); their
+cycles are few, so what remains is the cost of a converter cycle. The run stays listed as ci_time
+in signoff/pending.
+
+33. Agreement: the shared line's source resistance
+==================================================
+
+With the charge return the agreement bench's range A agrees within 0.75, 2.03 and 1.40 mV at tt,
+ss_cold and ff_hot, but range B misses by up to 3.75, 2.25 and 5.25 mV (whole run of commit
+631f46d, schematic). The errors, converter minus bank with the bank's trim words held, are odd about
+comparator 8: at tt +1.75, +2.75, +3.25, +3.25, +2.75, +2.25, +1.26 and -0.25 mV for comparators 1
+to 8 and the mirror image above. The converter's trip points lie inside the bank's, most at
+comparators 2 to 4 and 11 to 13, and less at the ends.
+
+**Run.** The same bisection of range B at tt on the whole converter, with the bank's trim words and
+trip points of that run and the input source at 5 ohm a side instead of 50 (the source resistors
+altered after the settled start; an experiment script outside the project, not a bench), gave
+errors of -1.25 to +1.25 mV, with no mid-range peak, in 450 s of CPU. So the difference is the
+fifteen comparators' differential input current through the shared 50 ohm source: during the
+sampling phase every comparator draws a differential gate current that follows its own overdrive,
+and on the converter's one line these currents add, where each comparator of the bank sees only its
+own. The charge return hands back the common-mode part of that charge, not the differential part
+(section 17.1: an ideal common-mode clamp left 0.15 LSB of differential kick). The residual
++-1.25 mV at 5 ohm is a small gain error of the opposite sign, the bank's own 50 ohm kick that the
+5 ohm line no longer has.
+
+The fix belongs to the circuit or to the bank: a smaller differential gate current during sampling
+(a smaller input pair, at the cost of noise and decision time), or a bank whose comparators see the
+converter's line. Neither was built in this version, and the row stays open in signoff/pending.
+
+34. Rows rerun with the charge return and the bank
+==================================================
+
+The whole run of commit 631f46d (schematic) reran every row. What changed against the whole run of
+commit 53cc4cb:
+
+- ramp_a at ss_cold: 0 samples miscoded, against 4. Those misses fell near codes 5, 6, 7 and 15,
+  where the ramp's trip points lay up to 9 mV from those of the linearity bisection, because the
+  line's common-mode dip moved with every comparator's state. The run does not separate the two
+  changes that removed it: the charge return removes the dip, and the ramp now holds the bank's
+  trim words.
+- residual_a over the mismatch samples at tt: 1.875 to 2.625 mV, against 8.06 and 5.31 mV in
+  samples 1 and 2 before. Both the trim search and the bisection now run on the bank, each
+  comparator on its own source with the same history (a cycle one LSB below), so a trip point no
+  longer moves between the search and the bisection with the other comparators' states on a shared
+  line; on the converter, sample 1's comparator 6 had moved by more than a trim step between them.
+  So the line's state-dependent kick was the cause, and the bank removes it from this row; the
+  converter's own version of it is the agreement row (section 33).
+- kickback: 0.02, 0.04 and 0.04 LSB at tt, ss_cold and ff_hot, against 0.47, 0.40 and 0.59.
+- trim_step: 5.25, 6.00 and 5.56 mV, met, against 6.19 mV at ss_cold; the planted bit-4 fault now
+  turns it to 47.9 to 52.4 mV. The reach is 90.84, 63.09 and 114.1 mV.
+- decision at 0.25 mV in range B with the SR latch: 1.343, 2.324 and 0.943 ns; 2.324 ns at ss_cold
+  is over the 2.2 ns of its own budget (listed in signoff/pending).
+- noise at 85 C: 0.767, 0.994 and 0.633 mV rms; power at tt 3.60 mW, against 3.44 mW without the
+  six charge-return devices per comparator.
+- dnl_a 0.10, 0.194 and 0.163 LSB; dnl_b 0.055, 0.22 and 0.145 LSB; over the samples 0.10 to 0.16
+  (A) and 0.055 to 0.105 LSB (B). The offset sigma before trim is 10.3 mV over the eight samples.
+- sndr 25.70, 25.28 and 25.69 dB; sfdr 35.69, 35.45 and 35.55 dB (model).
+
+At ss_cold and ff_hot the linearity bench prints residual_a_mv from the trip points at that
+corner's supply and temperature with the trim words of 27 C and 1.8 V held, 6.48 and 3.52 mV, which
+carry the drift of the scale; signoff judges the row on the eight mismatch samples at tt only.

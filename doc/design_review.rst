@@ -264,21 +264,24 @@ doc/design_notes.rst.
      - Charge return (R29): on each side a dummy of the input device's type hands back the gate
        charge that the input device draws, switched by an inverter on its source node. The trip
        point still follows the common mode, which the datasheet states.
-     - The kickback row at every corner.
+     - The kickback row at every corner: 0.02, 0.04 and 0.04 LSB at tt, ss_cold and ff_hot
+       (whole run of commit 631f46d).
    * - P5
      - A mismatch sample's level line sits about 24 mV from the nominal one, and starting it
        from the nominal line let the 20 pF filter decay through the whole run (section 14.3).
      - medium
      - Each session starts from a start run of its own deck (R32), so a sample never starts from
        another draw's line.
-     - residual_a and the mismatch rows, and the start distance that every bench prints.
+     - residual_a and the mismatch rows (1.875 to 2.625 mV over the eight samples, whole run of
+       commit 631f46d), and the start distance that every bench prints.
    * - P6
      - With the planted bit-4 fault, ngspice stalled in one 5 ns segment of the trim bench's
        range-A run at ff_hot until the bench's limit, and a worker that died would have held
        run_jobs for ever (section 14.7).
      - medium
-     - A transient that stops advancing fails with its time point (R29), and run_jobs fails when
-       a worker dies.
+     - The run had stepped over a pause whose breakpoint ngspice dropped, so "time = T" never
+       held (section 29.1). Clocked runs pause with "time ge T", a transient held at a tiny step or
+       run past a pause fails with its time point, and run_jobs fails when a worker dies.
      - The faults stage, tests/test_ngspice.py and tests/test_workers.py.
 
 3. Findings on the input line, the benches' shape and the drawn cell
@@ -312,20 +315,22 @@ holds them. A finding whose part is not built yet says so.
      - Trim searches, bisections and the model's comparator runs use the fifteen comparators
        alone, each on its own 50 ohm source pair. The whole converter runs the ramp, kickback,
        agreement and power rows.
-     - The CPU of the whole run in doc/design_notes.rst, section 31.
+     - The CPU of the whole run in doc/design_notes.rst, section 32: 487 CPU minutes and 80.8
+       minutes on 8 cores, over the budget of 200 (ci_time, listed in signoff/pending).
    * - R28
      - The full scale follows the input common mode by 5.6 % (A) and 4.3 % (B) per 10 mV, so a
        driver 10 mV off gives a 5 % gain error after trim.
      - medium, not a row
      - The datasheet states full scale against common mode, and a host trims at its own common
        mode. A reference that does not follow the common mode is left for a later version.
-     - ``make fullscale`` (design notes, section 30).
+     - ``make fullscale`` (design notes, section 31).
    * - R29
      - With charge return the trapezoidal rule gave 0.24 LSB of kickback at ss_cold, a false
        memory of the previous sample, and stalled the trim bench at ff_hot.
      - high
-     - Every transient integrates with Gear, and a transient that stops advancing fails with its
-       time point.
+     - Every transient integrates with Gear. The stall was a pause that ngspice stepped over
+       (design notes, section 29.1): clocked runs pause with "time ge T", and a transient held at
+       a tiny step or run past a pause fails with its time point.
      - The kickback row at every corner and the convergence runs of design notes, section 29.
    * - R30
      - The drawn cell's wiring adds 35.6 fF to each regeneration node, 24.9 fF to each output and
@@ -339,20 +344,26 @@ holds them. A finding whose part is not built yet says so.
        difference, up to 2 mV, to the range ends.
      - medium
      - The range-A scale budget tightens to +-3.1 %.
-     - The ramp rows at every corner, which hold the bank's trim words on the converter.
+     - The ramp rows at every corner, which hold the bank's trim words on the converter: no
+       sample miscoded in either range at tt, ss_cold and ff_hot (whole run of commit 631f46d).
+       The agreement row gives the bank-to-converter difference: up to 5.255 mV in range B, open
+       (design notes, section 33).
    * - R32
      - d_cosim cannot start Icarus twice in a process, so a converter session cannot restart
        after its settling cycles.
      - high
      - Three cycles of the bench's own deck run in a process of their own, and the measuring
        session starts once from their offset.
-     - The start distance that every bench prints, within 0.2 mV.
+     - The start distance that every bench prints: 0.067 to 0.119 mV over every bench, corner
+       and sample of the whole run of commit 631f46d, against 0.2 mV.
    * - R33
      - Gear was adopted on figures that it changed, checked on comparator 15 alone.
      - high
      - The kickback bench at ss_cold was run with Gear and with the trapezoidal rule at a 5 ps
-       largest step and reltol 1e-4.
-     - Design notes, section 29.
+       largest step and reltol 1e-4. The shift agrees (0.03 to 0.04 LSB), but the CI setting's
+       trip points lie 0.5 mV from the references at three of four, so the step is not settled;
+       the agreement bench was not run under the three settings.
+     - Design notes, section 29 (gear_convergence, listed in signoff/pending).
    * - R34
      - Range B needs about +-105 mV of reach with no step over 4.5 mV, which only a seventh bit
        gives. Not built yet.
@@ -365,4 +376,5 @@ holds them. A finding whose part is not built yet says so.
      - medium
      - The power bench is rerun with the charge-return devices. The wiring budget is not built
        yet.
-     - The power row.
+     - The power row: 3.60 mW at tt against 3.44 mW without the charge return (whole run of
+       commit 631f46d).
