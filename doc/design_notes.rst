@@ -1751,6 +1751,18 @@ The tail level bench, whose range-B deck had stalled at ss_cold under Gear, is g
 and the trim bench at ss_cold went through. A transient that stops advancing now fails with its
 time point (section 29).
 
+30.1 The decision time at ff_hot found no decision
+--------------------------------------------------
+
+With the settled start the trim bench at ff_hot failed with "t15 did not rise": the decision time is
+measured at 0.25 mV overdrive above comparator 15's trip point, and that trip point was read off the
+trim curve, whose one-cycle trials follow a trial a fraction of a millivolt away. A decision follows
+a cycle one LSB below instead, and that history moved the trip point by more than the overdrive, so
+the comparator decided the other way. Fix (commit 8c3cc86): comparator 15 is bisected again with
+trip_point(), whose trials are a cycle one LSB below and then the level, before its decision time is
+measured. The trim bench then went through at every corner (1.343, 2.324 and 0.943 ns in the whole
+run of commit 631f46d).
+
 31. Full scale against input common mode and clock
 ==================================================
 
