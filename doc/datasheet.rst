@@ -130,6 +130,95 @@ The full scale moves by 5.69 % per 10 mV of common mode in range A and 4.29 % in
 slope over the three common modes). Halving the clock to 100 MHz moves it by +0.14 % (A) and
 -0.03 % (B), within the bisection's resolution.
 
+The fifteen trip points at 0.9 V common mode and 200 and 100 MHz, with the trim words of 200 MHz held,
+are below, from ``make fullscale`` rerun on the code of commit 631f46d (schematic, 5913 s of CPU),
+which gave the same full scales as the table above. No trip point moves by more than 0.5 mV, the
+bisection's resolution, between the two clocks.
+
+.. list-table:: Trip points of the whole converter at 200 and 100 MHz (tt, 0.9 V, schematic, make fullscale)
+   :header-rows: 1
+
+   * - comparator
+     - range A, 200 MHz (mV)
+     - range A, 100 MHz (mV)
+     - range B, 200 MHz (mV)
+     - range B, 100 MHz (mV)
+   * - 1
+     - -174.25
+     - -174.75
+     - -349.25
+     - -349.25
+   * - 2
+     - -150.25
+     - -150.25
+     - -296.75
+     - -296.75
+   * - 3
+     - -125.75
+     - -125.75
+     - -245.75
+     - -246.25
+   * - 4
+     - -100.75
+     - -100.25
+     - -196.75
+     - -197.25
+   * - 5
+     - -74.75
+     - -74.25
+     - -147.75
+     - -147.75
+   * - 6
+     - -50.25
+     - -49.75
+     - -98.75
+     - -98.25
+   * - 7
+     - -23.75
+     - -24.25
+     - -48.75
+     - -48.75
+   * - 8
+     - -1.75
+     - -2.25
+     - 2.25
+     - 2.25
+   * - 9
+     - 24.75
+     - 24.75
+     - 48.75
+     - 48.75
+   * - 10
+     - 50.25
+     - 49.75
+     - 98.25
+     - 97.75
+   * - 11
+     - 75.25
+     - 74.75
+     - 147.25
+     - 147.25
+   * - 12
+     - 100.75
+     - 100.75
+     - 196.62
+     - 196.88
+   * - 13
+     - 125.75
+     - 126.25
+     - 245.62
+     - 246.12
+   * - 14
+     - 151.25
+     - 151.25
+     - 296.38
+     - 296.38
+   * - 15
+     - 175.25
+     - 175.25
+     - 346.62
+     - 346.38
+
 4. Static characteristics
 =========================
 

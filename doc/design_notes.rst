@@ -1107,7 +1107,7 @@ with those loads, and then the trim reach, the decision time and the converter r
 is open in signoff/pending (trimmed_trip, extracted_in_converter, wire_loads).
 
 18.1 Which wiring costs the trip point
--------------------------------------
+--------------------------------------
 
 The trip bench was run at tt on the extracted comparator_top with groups of its wiring capacitors
 deleted from the extracted netlist, one group a run (extracted, trip bench, range A):

@@ -1,6 +1,6 @@
-=====================
+======================
 driflash design review
-=====================
+======================
 
 1. Findings on the plan
 =======================
