@@ -1807,6 +1807,10 @@ over the three points against the full scale at 0.90 V, as it did without charge
 common mode. Halving the clock moves the full scale by +0.14 % (A) and -0.03 % (B), within the
 bisection's 0.5 mV resolution.
 
+Rerun on the code of commit 631f46d, ``make fullscale`` gave the same figures in 5913 s of CPU
+(38.6 minutes with its three workers); the datasheet's section 3 gives its fifteen trip points at
+200 and 100 MHz, none of which moves by more than 0.5 mV between the two clocks.
+
 
 32. CPU of the whole run
 ========================
