@@ -1664,10 +1664,43 @@ trip points, and the 50 and 25 ps steps lie 0.25 to 0.5 mV below them: the absol
 scatter by about +-0.5 mV with the step, twice the bisection's resolution. Gear at 100 ps and reltol
 1e-4 agrees with both references within 0.25 mV, but took twice the CPU. The converter stays at its
 100 ps step and reltol 1e-3, because the CI run is over its CPU budget already (section 32), and the
-convergence stays open in signoff/pending (gear_convergence). The agreement bench at tt was not run
-under the three settings: at a 5 ps step its two converter sessions would take about 4 CPU hours.
-The CPU figures come from runs beside up to six other simulations, so they compare only roughly (the
-50 ps run beside fewer).
+convergence stays open in signoff/pending (gear_convergence). The CPU figures come from runs beside
+up to six other simulations, so they compare only roughly (the 50 ps run beside fewer).
+
+**Agreement at tt, range B.** The agreement bench was run on range B at tt on two copies of the code
+of commit 631f46d with every clocked deck, the bank's and the converter's, at a 5 ps largest step and
+reltol 1e-4, one under Gear and one under the trapezoidal rule (``signoff sim signoff/driflash.toml
+agreement --corner tt`` on each copy, with the bench's range list cut to B and its time limit
+raised; 2637 and 2803 s of CPU). Both found the same trim words as the CI setting (the bank at
+50 ps, the converter at 100 ps, reltol 1e-3, in the whole run of commit 631f46d):
+
+.. list-table:: Range B at tt under three integrations, schematic (mV)
+   :header-rows: 1
+
+   * - setting
+     - bank trip points 1, 3, 5, 8, 11, 13, 15
+     - converter trip points 1, 3, 5, 8, 11, 13, 15
+     - worst difference
+   * - CI setting
+     - -351.38, -249.62, -150.38, 2.62, 150.38, 249.62, 348.38
+     - -349.62, -246.38, -147.62, 2.38, 147.12, 245.88, 346.62
+     - 3.755 (comparator 12)
+   * - Gear, 5 ps, 1e-4
+     - -352.38, -250.38, -150.62, 2.62, 150.62, 250.38, 349.38
+     - -349.62, -246.00, -146.88, 2.38, 146.88, 246.00, 346.62
+     - 4.375 (comparator 3)
+   * - trapezoidal, 5 ps, 1e-4
+     - -352.38, -250.38, -150.88, 2.62, 150.88, 250.38, 349.38
+     - -349.62, -246.00, -147.12, 2.38, 147.12, 246.00, 346.62
+     - 4.375 (comparator 3)
+
+The two references agree within 0.26 mV, one bisection step, on every trip point of both. Against
+them the bank at its 50 ps step sets its trip points up to 1.0 mV inside (comparators 1, 2, 14 and
+15), a gain error of about -0.3 %, and the converter at 100 ps up to 0.74 mV off (comparator 5) and
+within 0.38 mV elsewhere. So the CI setting reads the agreement row 0.62 mV low at tt, and neither
+the bank's step nor the converter's is converged to 0.25 mV; the converged figure of the row at tt
+is 4.375 mV. The 5 ps runs took 2637 and 2803 s of CPU for range B alone, against 702 s for range
+B in the whole run under its load; steps between 5 and 50 ps were not run.
 
 29.1 Pauses that ngspice missed
 -------------------------------

@@ -361,8 +361,9 @@ holds them. A finding whose part is not built yet says so.
      - high
      - The kickback bench at ss_cold was run with Gear and with the trapezoidal rule at a 5 ps
        largest step and reltol 1e-4. The shift agrees (0.03 to 0.04 LSB), but the CI setting's
-       trip points lie 0.5 mV from the references at three of four, so the step is not settled;
-       the agreement bench was not run under the three settings.
+       trip points lie 0.5 mV from the references at three of four, so the step is not settled.
+       The agreement bench at tt in range B under both 5 ps references gives 4.375 mV where the CI
+       setting gives 3.755 mV: the bank's 50 ps step moves its trip points by up to 1.0 mV.
      - Design notes, section 29 (gear_convergence, listed in signoff/pending).
    * - R34
      - Range B needs about +-105 mV of reach with no step over 4.5 mV, which only a seventh bit
