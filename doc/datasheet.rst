@@ -436,7 +436,7 @@ gives each item's best figure and reason. In short:
   extracted;
 - the decision at 0.25 mV in range B takes 2.324 ns at ss_cold, over its own 2.2 ns budget;
 - the trim step at ss_cold is 6.00 mV, at its limit with no margin;
-- the converter's 100 ps time step puts trip points up to 0.5 mV, and the 50 ps step of the
+- the converter's 100 ps time step puts trip points up to 0.74 mV, and the 50 ps step of the
   comparators alone up to 1.0 mV, from a 5 ps reference, so the agreement row reads 4.375 mV at tt
   under both references (section 29);
 - the whole run took 487 CPU minutes against its budget of 200 (section 32).

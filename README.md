@@ -78,7 +78,7 @@ sections 28 to 30). Open in this version (signoff/pending): the agreement row, w
 difference comes from the fifteen comparators' differential input current through the shared 50 ohm
 source (section 33); the drawn comparator's trimmed trip point, whose wiring the schematic does not
 carry yet (section 28); the decision time at ss_cold; the time steps of the converter and of the
-comparators alone, whose trip points lie up to 0.5 and 1.0 mV from a 5 ps reference, so that the
+comparators alone, whose trip points lie up to 0.74 and 1.0 mV from a 5 ps reference, so that the
 agreement row reads 4.375 mV at tt under both references (section 29); and the CPU of the whole run, 487 CPU minutes against 200
 (section 32).
 
