@@ -976,7 +976,8 @@ still spends that limit.
 
 With KLU in the comparator decks and the tail switch nodes started (section 27), the same faulted
 bench went through at ff_hot in 467 s of CPU; the trap was not understood, only no longer met on this
-sequence of pauses, so the bench's limit stays.
+sequence of pauses, so the bench's limit stays. Section 29.1 gives the cause found later: a pause
+whose breakpoint ngspice dropped, which the run stepped over.
 
 A worker process that died would also have held the bench for ever, because multiprocessing.Pool
 waits for a lost task's result. run_jobs now runs its jobs through a ProcessPoolExecutor, which fails
@@ -1504,6 +1505,7 @@ previous-sample figures at ss_cold, so neither is a property of the circuit that
 figures at ss_cold scatter by some millivolts at the converter's 100 ps largest step (section 12).
 The charge return waits for a way of running the benches that no pause sequence stalls, and for
 the converter's step to be chosen again at ss_cold.
+Section 29.1 gives the cause found later, a pause that ngspice stepped over, and its fix.
 
 
 27. Start and solver of the comparator benches
