@@ -369,10 +369,11 @@ edge n+2 to just after edge n+3, and a host captures it on edge n+3.
 Each comparator has a 6-bit offset-binary trim word. Bit b moves 2^b units of gate capacitance from
 the vinn-side regeneration node to the vinp-side one, so the trim load is the same for every code.
 The trim words are found for each range at 27 C and 1.8 V by successive approximation on the
-decisions of the fifteen comparators alone, with the nearest of the two final codes kept, and are held over supply
-and temperature. A host reloads all 90 trim pins when it changes rng. After a change of rng the tail
-level follows the line's time constant of about 240 ns (tail level bench), so a host waits about
-2 us, an estimate from that time constant, before it uses the codes.
+decisions of the fifteen comparators alone, with the nearest of the two final codes kept, and are
+held over supply and temperature. A host reloads all 90 trim pins when it changes rng. After a change
+of rng the tail level follows the line's time constant of 227 to 244 ns (whole run, stability bench,
+schematic), so a host waits about 2 us, an estimate from that time constant, before it uses the
+codes.
 
 .. list-table:: Trim (whole run, trim bench, schematic)
    :header-rows: 1
