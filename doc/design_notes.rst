@@ -1720,10 +1720,11 @@ integration rule, which is why each small change moved the stall.
 Fixes: ClockedRun.advance pauses with ``stop when time ge T``, which holds at the breakpoint or one
 time point after it (in a paused RC run both land on T exactly). And every ``tran`` and ``resume``
 in driflash/ngspice.py runs in stretches of 5000 accepted points and fails with its time point when
-more than 5000 points lie within 1 ns (a run held at a tiny step), or when a run passes a pause set
-with ``=`` (tests/test_ngspice.py: a paused run is unchanged by the stretches, a run held at a tiny
-step fails, a pause set 1e-16 s after a time point is passed and fails, and the same pause with
-``ge`` holds one point late). The densest nanosecond of the clocked benches holds about 52 points.
+more than 5000 points lie within 1 ns (a run held at a tiny step). A session refuses a pause set
+with ``=`` or ``eq``, because ngspice can step over it (tests/test_ngspice.py: a paused run is
+unchanged by the stretches, a run held at a tiny step fails, a pause on an equal time is refused,
+and a ``ge`` pause set 1e-16 s after a time point holds one point late). The densest nanosecond of
+the clocked benches holds about 52 points.
 
 30. Benches that stand alone
 ============================

@@ -280,8 +280,9 @@ doc/design_notes.rst.
        run_jobs for ever (section 14.7).
      - medium
      - The run had stepped over a pause whose breakpoint ngspice dropped, so "time = T" never
-       held (section 29.1). Clocked runs pause with "time ge T", a transient held at a tiny step or
-       run past a pause fails with its time point, and run_jobs fails when a worker dies.
+       held (section 29.1). Clocked runs pause with "time ge T", a pause on an equal time is refused,
+       a transient held at a tiny step fails with its time point, and run_jobs fails when a worker
+       dies.
      - The faults stage, tests/test_ngspice.py and tests/test_workers.py.
 
 3. Findings on the input line, the benches' shape and the drawn cell
@@ -329,8 +330,8 @@ holds them. A finding whose part is not built yet says so.
        memory of the previous sample, and stalled the trim bench at ff_hot.
      - high
      - Every transient integrates with Gear. The stall was a pause that ngspice stepped over
-       (design notes, section 29.1): clocked runs pause with "time ge T", and a transient held at
-       a tiny step or run past a pause fails with its time point.
+       (design notes, section 29.1): clocked runs pause with "time ge T", a pause on an equal time
+       is refused, and a transient held at a tiny step fails with its time point.
      - The kickback row at every corner and the convergence runs of design notes, section 29.
    * - R30
      - The drawn cell's wiring adds 35.6 fF to each regeneration node, 24.9 fF to each output and

@@ -42,9 +42,12 @@ ANALYSES = {"ac", "dc", "disto", "noise", "op", "pz", "run", "sens", "sp", "tf",
 GUARDED  = {"tran", "resume"}
 REFUSED  = {"quit", "exit", "bg_run", "bg_halt", "bg_resume", "bg_ctrl"}
 
-# Pauses as a caller sets them and as status lists them
-TIME_STOP        = re.compile(r"(?i)stop\s+when\s+time\s*(?:=|eq)\s*([-+0-9.eE]+)")
-TIME_STOP_LISTED = re.compile(r"\d+\s+stop\s+when\s+time\s+=\s+([-+0-9.eE]+)")
+# ngspice drops a breakpoint that lies within its smallest breakpoint spacing
+# (5e-5 of the largest step) of an accepted time point, but "stop when time =
+# T" holds only within 3 ULPs of T. Such a pause is never met and the run
+# goes on to its stop time, so a pause on an equal time is refused: "stop
+# when time ge T" is met one time point late instead.
+EQUAL_TIME_STOP = re.compile(r"(?i)stop\s+when\s+time\s*(?:=|eq)\s*\S+")
 
 # A line is taken as a failure when it matches any of these. Recovered
 # trouble such as "Warning: singular matrix" followed by a good operating
@@ -229,7 +232,6 @@ class Session:
         self.deck = deck
         self.guard_points = guard_points
         self.densest = (0, 0.0)
-        self.pauses: list[float] = []
         self.workdir = workdir
         self.seed = seed
         self.library = _shared_library()
@@ -271,6 +273,9 @@ class Session:
         verb = text.split()[0].lower()
         if verb in REFUSED:
             raise SessionError(f"'{verb}' would stop or detach the shared library and is not sent")
+        if EQUAL_TIME_STOP.fullmatch(text):
+            raise SessionError(f"'{text}' is not sent: ngspice drops a pause's breakpoint beside an accepted "
+                               "time point and the run goes on past it; pause with 'stop when time ge T'")
         library = _shared_library()
 
         # reset parses the deck again and so draws every agauss/gauss anew.
@@ -286,11 +291,6 @@ class Session:
                 self.plot = None
             raise
 
-        pause = TIME_STOP.fullmatch(text)
-        if pause:
-            self.pauses.append(float(pause.group(1)))
-        elif re.fullmatch(r"(?i)delete\s+all", text):
-            self.pauses = []
         if verb in ANALYSES:
             self.plot = library.current_plot()
         return [_strip_stream(line) for line in lines]
@@ -324,60 +324,35 @@ class Session:
         checked = 0 if verb == "tran" else self._points(library)
         lines: list[str] = []
         while True:
-            now = self._time(library, checked - 1) if checked else -math.inf
-            numbers = self._arm(library, checked + self.guard_points, now)
+            number = self._arm(library, checked + self.guard_points)
             try:
                 stretch = self._send(text, library)
             finally:
-                self._send("delete " + " ".join(map(str, numbers)), library)
+                self._send(f"delete {number}", library)
             lines += stretch
             reached = self._points(library)
             self._check(library, checked, reached)
             met = [re.match(r"\s*(\d+)\s*: condition met", _strip_stream(line)) for line in stretch]
-            if not any(found and int(found.group(1)) in numbers for found in met):
+            if not any(found and int(found.group(1)) == number for found in met):
                 return lines
             checked, text = reached, "resume"
 
-    def _arm(self, library: _Library, points: int, now: float) -> list[int]:
-        """Sets the guard's stops and returns their breakpoint numbers.
-
-        One stop pauses the run after the given point count. Every pause of
-        the caller still ahead gets a stop just past it, so that a pause that
-        ngspice misses (see _check) is caught one time point late.
-        """
+    def _arm(self, library: _Library, points: int) -> int:
+        """Sets the guard's stop after the given point count and returns its breakpoint number."""
         self._send(f"stop after {points}", library)
-        listed = self._listed(library)
-        shown = [float(found.group(1)) for found in (TIME_STOP_LISTED.fullmatch(line) for line in listed) if found]
-        self.pauses = [pause for pause in self.pauses
-                       if any(abs(pause - value) <= 1e-5 * abs(pause) for value in shown)]
-        ahead = [pause for pause in self.pauses if pause > now]
-        for pause in ahead:
-            self._send(f"stop when time gt {pause:.17g}", library)
-        if ahead:
-            listed = self._listed(library)
-
-        first = [int(found.group(1)) for found in (re.fullmatch(rf"(\d+)\s+stop\s+after\s+{points}", line)
-                                                    for line in listed) if found]
-        if not first:
+        listed = [_strip_stream(line).strip() for line in self._send("status", library)]
+        found = [int(match.group(1)) for match in (re.fullmatch(rf"(\d+)\s+stop\s+after\s+{points}", line)
+                                                    for line in listed) if match]
+        if not found:
             raise SimulationError(f"ngspice did not list the guard's stop after {points} points")
-        numbers = [int(found.group(1)) for found in (re.match(r"(\d+)\s+stop\b", line) for line in listed)
-                   if found and int(found.group(1)) >= first[-1]]
-        if len(numbers) != 1 + len(ahead):
-            raise SimulationError(f"ngspice listed {len(numbers)} of the guard's {1 + len(ahead)} stops")
-        return numbers
-
-    def _listed(self, library: _Library) -> list[str]:
-        return [_strip_stream(line).strip() for line in self._send("status", library)]
-
-    def _time(self, library: _Library, index: int) -> float:
-        return float(library.real_slice(f"{library.current_plot()}.time", index, index + 1)[0])
+        return found[-1]
 
     def _points(self, library: _Library) -> int:
         plot = library.current_plot()
         return library.length(f"{plot}.time") if plot else 0
 
     def _check(self, library: _Library, checked: int, reached: int) -> None:
-        """Fails if the time points checked to reached crowd into GUARD_SPAN or run past a pause."""
+        """Fails if the time points checked to reached crowd into GUARD_SPAN."""
         if reached <= checked:
             return
         limit = self.guard_points
@@ -401,21 +376,6 @@ class Session:
                     f"ngspice stuck at {times[i + limit] * 1e9:.6f} ns of simulated time: {limit + 1} accepted "
                     f"time points within {spans[i] * 1e12:.4g} ps, against a limit of {limit} a "
                     f"{GUARD_SPAN * 1e9:g} ns span (deck {self.deck})")
-
-        # ngspice drops a breakpoint that lies within its smallest breakpoint
-        # spacing (5e-5 of the largest step) of an accepted time point, but
-        # "stop when time = T" holds only within 3 ULPs of T. Such a pause is
-        # never met, and the transient ran on towards its stop time, which
-        # looked like a stall.
-        before = times[checked - first - 1] if checked > 0 else -math.inf
-        passed = [pause for pause in self.pauses if before < pause * (1 - 1e-12) and times[-1] > pause * (1 + 1e-12)]
-        if passed:
-            self.log.write(f"# pause at {passed[0]:.9e} s passed, now at {times[-1]:.9e} s\n")
-            raise SimulationError(
-                f"ngspice ran past its pause at {passed[0] * 1e9:.6f} ns of simulated time without stopping "
-                f"and is at {times[-1] * 1e9:.6f} ns: it dropped the pause's breakpoint beside an accepted "
-                f"time point, so 'stop when time = T' never held; 'stop when time ge T' is met one time "
-                f"point late instead (deck {self.deck})")
 
     def _failure(self, text: str, lines: list[str], failed: list[str]) -> str:
         shown = [line for line in lines if line.startswith("stderr")] + failed

@@ -98,11 +98,11 @@ def test_xspice_inverter_runs(tmp_path):
 # ------------------------------------------------------------------------------
 
 def paused_rc_run(session, pauses):
-    session.command("stop when time = 1e-6")
+    session.command("stop when time ge 1e-6")
     session.command("tran 10n 5u 0 10n")
     for pause in pauses:
         session.command("delete all")
-        session.command(f"stop when time = {pause:.17g}")
+        session.command(f"stop when time ge {pause:.17g}")
         session.command("resume")
     return session.vector("time"), session.vector("out")
 
@@ -110,7 +110,7 @@ def paused_rc_run(session, pauses):
 def test_guard_leaves_a_paused_run_unchanged(tmp_path):
     with Session(RC, tmp_path) as session:
         times, volts = paused_rc_run(session, [2e-6, 3e-6])
-        assert times[-1] == pytest.approx(3e-6, rel=1e-12)
+        assert 3e-6 <= times[-1] < 3e-6 + 11e-9
         densest, _ = session.densest
     assert 2 <= densest < 100
 
@@ -143,7 +143,15 @@ def test_guard_with_a_tiny_limit_fails_a_healthy_run(tmp_path):
             session.vector("time")
 
 
-def test_passed_pause_fails(tmp_path):
+def test_equal_time_pause_is_refused(tmp_path):
+    with Session(RC, tmp_path) as session:
+        for text in ("stop when time = 2e-6", "stop when time eq 2e-6", "STOP WHEN TIME=2e-6"):
+            with pytest.raises(SessionError, match="stop when time ge T"):
+                session.command(text)
+        assert not any("stop when" in line for line in session.command("status"))
+
+
+def test_pause_beside_a_time_point_is_met_one_point_late(tmp_path):
     with Session(RC, tmp_path) as session:
         paused_rc_run(session, [])
         session.command("delete all")
@@ -152,16 +160,10 @@ def test_passed_pause_fails(tmp_path):
     point = float(grid[np.searchsorted(grid, 2e-6)])
 
     # ngspice drops a breakpoint set within 0.5 ps (its smallest breakpoint
-    # spacing at a 10 ns step) after a time point, and the pause never holds.
+    # spacing at a 10 ns step) after a time point; "ge" still stops the run,
+    # at the next time point.
     with Session(RC, tmp_path) as session:
-        with pytest.raises(SimulationError, match=rf"ran past its pause at {point * 1e9:.6f} ns"):
-            paused_rc_run(session, [point + 1e-16])
-
-    with Session(RC, tmp_path) as session:
-        paused_rc_run(session, [])
-        session.command("delete all")
-        session.command(f"stop when time ge {point + 1e-16:.17g}")
-        session.command("resume")
+        paused_rc_run(session, [point + 1e-16])
         assert session.vector("time")[-1] == pytest.approx(point, abs=11e-9)
         assert session.vector("time")[-1] > point
 
