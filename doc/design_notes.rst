@@ -1952,6 +1952,9 @@ commit 53cc4cb:
   (A) and 0.055 to 0.105 LSB (B). The offset sigma before trim is 10.3 mV over the eight samples.
 - sndr 25.70, 25.28 and 25.69 dB; sfdr 35.69, 35.45 and 35.55 dB (model).
 
-At ss_cold and ff_hot the linearity bench prints residual_a_mv from the trip points at that
-corner's supply and temperature with the trim words of 27 C and 1.8 V held, 6.48 and 3.52 mV, which
-carry the drift of the scale; signoff judges the row on the eight mismatch samples at tt only.
+At ss_cold and ff_hot the linearity bench of commit 631f46d printed residual_a_mv from the trip
+points at that corner's supply and temperature with the trim words of 27 C and 1.8 V held, 6.48 and
+3.52 mV, which carry the drift of the scale; signoff judges the row on the eight mismatch samples at
+tt only. The row is the error at the trim condition, so the bench now prints
+residual_a_mv only at the trim condition and gives the figure at another supply and temperature as
+a note.

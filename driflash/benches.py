@@ -124,8 +124,15 @@ def linearity_range(corner: Corner, range_name: str) -> tuple[list[str], float]:
     if found["widened"]:
         lines.append(f"note: range {range_name.upper()}: windows widened for comparators {tuple(found['widened'])}")
     lines.append(figure(f"dnl_{range_name}_lsb", figures.worst_dnl))
+    if range_name == "a" and corner.at_trim_condition:
+        lines.append(figure("residual_a_mv", figures.residual_mv))
+    elif range_name == "a":
+        # residual_a is the error at the trim condition; here the trip points
+        # lie at this corner's own supply and temperature.
+        lines.append(f"note: residual trip-point error {figures.residual_mv:.3f} mV at {corner.vdd:g} V and "
+                     f"{corner.temp:g} C, with the trim words found at 27 C and 1.8 V")
     if range_name == "a":
-        lines += [figure("residual_a_mv", figures.residual_mv), figure("offset_mv", found["offset_mv"])]
+        lines.append(figure("offset_mv", found["offset_mv"]))
     return lines, run.cpu_s
 
 
