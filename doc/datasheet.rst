@@ -430,9 +430,10 @@ gives each item's best figure and reason. In short:
 
 - the model's trip points, taken from the fifteen comparators alone, lie outside the whole
   converter's by up to 3.755, 2.255 and 5.255 mV at tt, ss_cold and ff_hot, mostly in range B,
-  against 2 mV: on the converter the fifteen comparators' differential input currents add on the
-  shared 50 ohm source, which each comparator alone does not see (behind 5 ohm a side the difference
-  falls to 1.25 mV; doc/design_notes.rst section 33);
+  against 2 mV: on the converter the fifteen comparators' common-mode kicks add on the shared 50 ohm
+  source, where each comparator alone takes its own, and the charge return that cancels them in
+  range A is too small in range B (behind 5 ohm a side the difference falls to 1.25 mV;
+  doc/design_notes.rst sections 33 and 33.1);
 - the extracted comparator_top misses its trimmed trip point, so no converter bench runs it
   extracted;
 - the decision at 0.25 mV in range B takes 2.324 ns at ss_cold, over its own 2.2 ns budget;

@@ -1897,6 +1897,34 @@ benches printed (the planted faults, 41, come on top); their
 cycles are few, so what remains is the cost of a converter cycle. The run stays listed as ci_time
 in signoff/pending.
 
+The whole run on a clean clone of commit 7d80f82 (the same circuits and benches; the pause check of
+driflash/ngspice.py simplified and residual_a printed only at the trim condition) printed the same
+figure for every row and corner and took 83.1 minutes of wall time and 497 CPU minutes (493.5 user,
+3.7 system). Its benches printed, at tt / ss_cold / ff_hot: ramp 2212 / 2220 / 2109 s, agreement
+1291 / 1833 / 1610 s, linearity 671 / 951 / 843 s and 642 to 786 s a mismatch sample (5819 s for the
+eight), kickback 560 / 593 / 540 s, model 433 / 523 / 372 s and trim 541 / 577 / 570 s; the planted
+faults took 2716 s (11.7 minutes of wall time).
+
+32.1 Where a converter cycle's CPU goes
+---------------------------------------
+
+A deck of the whole converter at tt as driflash/converter.py writes it (encoder through d_cosim,
+Gear, KLU, xtrtol 7, 100 ps largest step), run for 8 cycles in batch ngspice with ``rusage all`` on
+the otherwise idle machine, took 34.5 s of CPU: 13 s to load the kit and find the operating point,
+then about 2.7 s a cycle. The transient took 994 time points (849 accepted, 143 rejected, about 124
+accepted a cycle) and 3760 Newton iterations, and of its 26.9 s, 20.6 s went to evaluating the
+devices, 1.7 s to factoring and 0.6 s to solving. About half of the converter's devices are the
+trim banks and their line drivers (36 of the 59 devices of each comparator), which hold still in a
+converter run but are evaluated at every iteration; device bypass, which would skip them, moved
+comparator 15's trip point by 108 mV (section 12).
+
+The same deck run 8 at once took 36.8 to 43.3 s of CPU each (1.17 times), and 12 at once on the 8
+cores 46.9 to 51.0 s of user time and 1.3 to 2.3 s of system time each (1.43 times). So a load above
+the core count costs part of the factor of 1.6 to 2.7 seen in the whole run, and the rest was not
+found. With the benches' cycles fixed by the rows (the ramp's 151 cycles a range, the agreement's
+six to eight passes of 15 cycles), the budget of 200 CPU minutes needs a cheaper cycle, which these
+settings do not give.
+
 33. Agreement: the shared line's source resistance
 ==================================================
 
@@ -1919,9 +1947,63 @@ own. The charge return hands back the common-mode part of that charge, not the d
 +-1.25 mV at 5 ohm is a small gain error of the opposite sign, the bank's own 50 ohm kick that the
 5 ohm line no longer has.
 
-The fix belongs to the circuit or to the bank: a smaller differential gate current during sampling
-(a smaller input pair, at the cost of noise and decision time), or a bank whose comparators see the
-converter's line. Neither was built in this version, and the row stays open in signoff/pending.
+The runs of section 33.1 overturn the reading of the last paragraph: the part that the shared line
+adds is its common-mode kick, not the differential current.
+
+33.1 Third attempt: the charge return against range
+---------------------------------------------------
+
+Six changes of the comparator, each in a copy of the project at commit 810b3e2 (the code of commit
+631f46d), were run on the agreement bench at tt with one range each (``signoff sim
+signoff/driflash.toml agreement --corner tt``, schematic, 410 to 560 s of CPU a range) and on the
+kickback bench. Errors are converter minus bank, with the bank's trim words held.
+
+.. list-table:: Agreement at tt against the comparator's input coupling (schematic)
+   :header-rows: 1
+
+   * - change of every comparator
+     - range B, worst (mV)
+     - range A, worst (mV)
+     - kickback at tt (LSB)
+   * - none (the design: 3.5 um dummy)
+     - 3.75
+     - 0.75 (whole run of commit 631f46d)
+     - 0.02 (whole run of commit 631f46d)
+   * - ideal 2, 4 fF from each input to the other side's regeneration node
+     - 9.25, 14.75
+     - not run
+     - not run
+   * - ideal 1, 1.5 fF from each input to its own regeneration node
+     - 4.88, 5.38
+     - not run
+     - not run
+   * - dummy 4.0, 4.5, 5.0 um
+     - 2.75, 2.25, 1.75 (1.25 at ss_cold for 5.0)
+     - 4.5 um: 4.88; 5.0 um: 7.12
+     - 5.0 um: 0.22 (0.18 at ss_cold, 0.24 at ff_hot)
+   * - 3.5 um dummy, and a 1.5 um dummy per side switched from a NAND of its source node and rng
+     - 4.12
+     - 0.75
+     - 0.01
+
+Both kinds of ideal coupling to the regeneration nodes, which change the differential kick with
+opposite signs, made range B worse, and every added width of the charge return made it better. So
+the error comes from the common-mode kick of fifteen comparators on the one line, times each trip
+point's sensitivity to the input common mode (about 1 mV per mV at comparator 15, section 17.1),
+which is odd about comparator 8: the bank's comparators, each on its own source, take one kick each.
+The 5 ohm run of section 33 removes both kicks and agrees with this reading.
+
+The charge return that cancels that kick differs by range: 3.5 um holds range A (0.75 mV) and the
+kickback row (0.02 LSB), and range B needs about 5 um (1.75 mV at tt, 1.25 mV at ss_cold), where range
+A misses by 7.12 mV and kickback by 0.22 LSB. A 1.5 um section that only range B switches, driven
+from a NAND of the source node and rng, kept range A and kickback but left range B at 4.12 mV. A
+likely cause, not checked on the waveforms: the NAND's two-device stack and the extra gate load on
+the source node return the charge at another moment than the 5 um dummy on the one inverter did, so
+the timing of the return counts as well as its charge. Not built: a range-B section driven from the
+main dummy's own inverter (a transmission gate on rng, with a pull-up that holds the extra dummy off
+in range A), or a range-B reference whose trip points follow the common mode less.
+The row stays open in signoff/pending at 3.755 mV (the whole run's figure) with these three attempts:
+charge return (section 28), the source-resistance run (section 33) and this one.
 
 34. Rows rerun with the charge return and the bank
 ==================================================

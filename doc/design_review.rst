@@ -348,7 +348,9 @@ holds them. A finding whose part is not built yet says so.
      - The ramp rows at every corner, which hold the bank's trim words on the converter: no
        sample miscoded in either range at tt, ss_cold and ff_hot (whole run of commit 631f46d).
        The agreement row gives the bank-to-converter difference: up to 5.255 mV in range B, open
-       (design notes, section 33).
+       (design notes, section 33). Its cause is the common-mode kick of the fifteen comparators
+       on the shared line; the charge return that cancels it differs by range, and three attempts
+       are recorded (section 33.1).
    * - R32
      - d_cosim cannot start Icarus twice in a process, so a converter session cannot restart
        after its settling cycles.

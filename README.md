@@ -31,7 +31,10 @@ The table below gives every row of the specification, at the three corners of th
 unless the Source column says model, extracted or RTL. Every figure of the table, of the mismatch
 paragraph and of the tail level's paragraph below comes from one whole `.ci/run`
 on a clean clone of commit 631f46d with an empty HOME, which ended SIGNOFF OPEN for both
-configurations in 80.8 minutes and 487 CPU minutes on 8 cores. Rows not met
+configurations in 80.8 minutes and 487 CPU minutes on 8 cores. The whole run on a clean clone of
+commit 7d80f82, this version's code (the pause check of driflash/ngspice.py simplified, residual_a
+printed only at the trim condition), printed the same figure for every row and corner of the table,
+and took 83.1 minutes and 497 CPU minutes. Rows not met
 are listed in signoff/pending with their best figures. Only a run whose last line reads SIGNOFF PASS
 is signed off, and this version is not.
 
@@ -75,8 +78,8 @@ Each comparator now hands back its input devices' gate charge through a dummy sw
 source node (charge return), every transient integrates with Gear, and every bench finds its own
 trim words on the fifteen comparators alone and starts its own settled level (doc/design_notes.rst,
 sections 28 to 30). Open in this version (signoff/pending): the agreement row, whose range-B
-difference comes from the fifteen comparators' differential input current through the shared 50 ohm
-source (section 33); the drawn comparator's trimmed trip point, whose wiring the schematic does not
+difference comes from the fifteen comparators' common-mode kick on the one shared line, which the
+charge return cancels in range A but not in range B (sections 33 and 33.1); the drawn comparator's trimmed trip point, whose wiring the schematic does not
 carry yet (section 28); the decision time at ss_cold; the time steps of the converter and of the
 comparators alone, whose trip points lie up to 0.74 and 1.0 mV from a 5 ps reference, so that the
 agreement row reads 4.375 mV at tt under both references (section 29); and the CPU of the whole run, 487 CPU minutes against 200
