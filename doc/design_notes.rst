@@ -1953,10 +1953,10 @@ adds is its common-mode kick, not the differential current.
 33.1 Third attempt: the charge return against range
 ---------------------------------------------------
 
-Six changes of the comparator, each in a copy of the project at commit 810b3e2 (the code of commit
-631f46d), were run on the agreement bench at tt with one range each (``signoff sim
-signoff/driflash.toml agreement --corner tt``, schematic, 410 to 560 s of CPU a range) and on the
-kickback bench. Errors are converter minus bank, with the bank's trim words held.
+Changes of the comparator, each in a copy of the project at commit 810b3e2 (the code of commit
+631f46d), were run on the agreement bench with one range each, at tt and where the table says at
+ss_cold or ff_hot (``signoff sim signoff/driflash.toml agreement --corner tt``, schematic), and on
+the kickback bench. Errors are converter minus bank, with the bank's trim words held.
 
 .. list-table:: Agreement at tt against the comparator's input coupling (schematic)
    :header-rows: 1
@@ -1985,6 +1985,11 @@ kickback bench. Errors are converter minus bank, with the bank's trim words held
      - 4.12
      - 0.75
      - 0.01
+   * - 3.5 um dummy, and a 1.5 / 1.0 um dummy per side on the main inverter's output through a
+       transmission gate on rng, pulled up to VDD in range A
+     - 1.5 um: 2.75 (3.25 at ff_hot); 1.0 um: 1.75 (2.25 at ff_hot)
+     - 1.5 um: 1.25; 1.0 um: not run
+     - 1.5 um: 0.02
 
 Both kinds of ideal coupling to the regeneration nodes, which change the differential kick with
 opposite signs, made range B worse, and every added width of the charge return made it better. So
@@ -1999,9 +2004,14 @@ A misses by 7.12 mV and kickback by 0.22 LSB. A 1.5 um section that only range B
 from a NAND of the source node and rng, kept range A and kickback but left range B at 4.12 mV. A
 likely cause, not checked on the waveforms: the NAND's two-device stack and the extra gate load on
 the source node return the charge at another moment than the 5 um dummy on the one inverter did, so
-the timing of the return counts as well as its charge. Not built: a range-B section driven from the
-main dummy's own inverter (a transmission gate on rng, with a pull-up that holds the extra dummy off
-in range A), or a range-B reference whose trip points follow the common mode less.
+the timing of the return counts as well as its charge. A section on the main dummy's own inverter,
+through a transmission gate on rng with a pull-up that holds the extra dummy off in range A, did
+better: with 1.0 um range B reached 1.75 mV at tt and 2.25 mV at ff_hot (5.255 mV in the design),
+and with 1.5 um it held range A at 1.25 mV and kickback at 0.02 LSB. Its ten added devices a
+comparator took a range's CPU from 410 to 560 s to 875 to 1037 s (three runs at once; why was not
+examined), and it was not run at ss_cold, with 1.0 um in range A, or on the kickback bench at the
+corners. It is not in the design or the drawing: it needs those runs, a drawn cell with its devices,
+and a whole run, and its CPU works against ci_time.
 The row stays open in signoff/pending at 3.755 mV (the whole run's figure) with these three attempts:
 charge return (section 28), the source-resistance run (section 33) and this one.
 
