@@ -441,4 +441,5 @@ gives each item's best figure and reason. In short:
 - the converter's 100 ps time step puts trip points up to 0.74 mV, and the 50 ps step of the
   comparators alone up to 1.0 mV, from a 5 ps reference, so the agreement row reads 4.375 mV at tt
   under both references (section 29);
-- the whole run took 487 CPU minutes against its budget of 200 (section 32).
+- the whole run took 487 CPU minutes against its budget of 200 (section 32), and 497 in the
+  run of commit 7d80f82 (section 32.1).

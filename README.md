@@ -79,11 +79,11 @@ source node (charge return), every transient integrates with Gear, and every ben
 trim words on the fifteen comparators alone and starts its own settled level (doc/design_notes.rst,
 sections 28 to 30). Open in this version (signoff/pending): the agreement row, whose range-B
 difference comes from the fifteen comparators' common-mode kick on the one shared line, which the
-charge return cancels in range A but not in range B (sections 33 and 33.1); the drawn comparator's trimmed trip point, whose wiring the schematic does not
-carry yet (section 28); the decision time at ss_cold; the time steps of the converter and of the
+charge return cancels in range A but not in range B (sections 33 and 33.1); the drawn comparator's
+trimmed trip point, whose wiring the schematic does not carry yet (section 28); the decision time at ss_cold; the time steps of the converter and of the
 comparators alone, whose trip points lie up to 0.74 and 1.0 mV from a 5 ps reference, so that the
-agreement row reads 4.375 mV at tt under both references (section 29); and the CPU of the whole run, 487 CPU minutes against 200
-(section 32).
+agreement row reads 4.375 mV at tt under both references (section 29); and the CPU of the whole run, 497 CPU minutes
+against 200 in the run of commit 7d80f82 (sections 32 and 32.1).
 
 ## 2. Setting up and running
 
