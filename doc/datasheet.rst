@@ -280,6 +280,10 @@ and the agreement row in section 5 gives how far the two sets of trip points lie
      - 5
      - whole run, power bench
 
+The table holds with comparator 15 run from its schematic. With the drawn comparator 15 in its
+place, the converter fails DNL at code 14 in both ranges at every corner, and code 14 goes missing in
+range B. The residual error, the ramp at tt and the kickback row also fail (section 8).
+
 Over the eight mismatch samples at tt (whole run, linearity bench, schematic) the DNL after trim
 was 0.10 to 0.16 LSB in range A and 0.055 to 0.105 LSB in range B, and the residual error 1.875 to
 2.625 mV in range A, against 4 mV. The offset before trim had a sigma of 10.3 mV.
@@ -332,6 +336,9 @@ SFDR.
      - at most 2
      - whole run, agreement bench, schematic converter against the model
 
+The model takes comparator 15's trip point from its schematic. With the drawn comparator 15's trip
+point, SNDR at ss_cold fails 23.5 dB.
+
 .. figure:: datasheet_spectrum.png
 
    Output spectrum of the model at the three corners (whole run, model bench, model).
@@ -354,7 +361,8 @@ edge n+2 to just after edge n+3, and a host captures it on edge n+3.
      - 3 clock cycles
      - by construction
    * - decision at 0.25 mV, range B, with the SR latch set (ns), tt / ss_cold / ff_hot
-     - 1.343 / 2.324 / 0.943, against a 2.2 ns budget
+     - 1.343 / 2.324 / 0.943, against a 2.2 ns budget. The drawn comparator 15 does not decide at
+       ss_cold in range B, so code 15 is missing there
      - whole run, trim bench, schematic
    * - encoder worst setup slack, 5 % derate
      - 1.32 ns
@@ -390,7 +398,8 @@ codes.
      - at least 50
    * - largest step (mV)
      - 5.25
-     - 6.00
+     - fails: 6.00 is the bench's figure at 0.25 mV resolution, and comparator 8's range-B step
+       resolved finer is over 6
      - 5.562
      - at most 6
 
@@ -398,6 +407,9 @@ codes.
 
    Trip points of comparators 8 and 15 against their trim code, both ranges, three corners (whole
    run, trim bench, schematic).
+
+The table holds for the schematic comparators. The drawn comparator 15's trim reach at ss_cold fails
+50 mV.
 
 8. Layout of comparator_top
 ===========================
@@ -410,7 +422,9 @@ holds its charge-return inverter and a finger of each dummy. The cell is DRC- an
 18.4 to 26.9 mV below +175 mV at trim code 63, against 4 mV (whole run, trip bench): the wiring adds
 about 38 fF to each regeneration node and 29 fF to each output, which the plates were not sized for
 (doc/design_notes.rst sections 18 and 28). The converter benches therefore run comparator 15 from its
-schematic.
+schematic. With the extracted cell in its place, the converter fails the DNL, residual error, ramp
+and kickback rows of section 4, and loses code 15 at ss_cold in range B (doc/design_notes.rst
+section 35).
 
 .. figure:: comparator_top_layout.png
 
@@ -434,10 +448,12 @@ gives each item's best figure and reason. In short:
   source, where each comparator alone takes its own, and the charge return that cancels them in
   range A is too small in range B (behind 5 ohm a side the difference falls to 1.25 mV;
   doc/design_notes.rst sections 33 and 33.1);
-- the extracted comparator_top misses its trimmed trip point, so no converter bench runs it
-  extracted;
+- the extracted comparator_top misses its trimmed trip point; with it in its place the converter
+  fails DNL at code 14 in both ranges, the residual error, kickback, the ramp at tt and SNDR at
+  ss_cold, and loses code 15 at ss_cold in range B; its trim reach at ss_cold fails 50 mV
+  (sections 4 to 8);
 - the decision at 0.25 mV in range B takes 2.324 ns at ss_cold, over its own 2.2 ns budget;
-- the trim step at ss_cold is 6.00 mV, at its limit with no margin;
+- the trim step at ss_cold fails 6 mV (section 7);
 - the converter's 100 ps time step puts trip points up to 0.74 mV, and the 50 ps step of the
   comparators alone up to 1.0 mV, from a 5 ps reference, so the agreement row reads 4.375 mV at tt
   under both references (section 29);

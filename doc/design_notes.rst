@@ -359,7 +359,8 @@ with small source-node capacitance trims faster. Every bank now holds the same p
 as bank 7, split unequally, which brought comparator 8's largest step to 6.0 mV at ss_cold and
 5.4 mV at ff_hot. Adding a 2 x 2 um MIM capacitor on each regeneration node instead cut every step
 by 23 %, which left comparator 15 with 46.5 mV of reach in range B at ss_cold, and reversed the
-31 to 32 step, so it was dropped. Range B at ss_cold now has no margin on trim_step.
+31 to 32 step, so it was dropped. That left range B at ss_cold with no margin on trim_step, which
+it now fails (section 35).
 
 .. list-table:: Trim bench, equal-area banks, schematic
    :header-rows: 1
@@ -2034,7 +2035,8 @@ commit 53cc4cb:
   So the line's state-dependent kick was the cause, and the bank removes it from this row; the
   converter's own version of it is the agreement row (section 33).
 - kickback: 0.02, 0.04 and 0.04 LSB at tt, ss_cold and ff_hot, against 0.47, 0.40 and 0.59.
-- trim_step: 5.25, 6.00 and 5.56 mV, met, against 6.19 mV at ss_cold; the planted bit-4 fault now
+- trim_step: 5.25, 6.00 and 5.56 mV at the bench's 0.25 mV resolution, against 6.19 mV at ss_cold
+  before; resolved finer, the step at ss_cold fails 6 mV (section 35); the planted bit-4 fault now
   turns it to 47.9 to 52.4 mV. The reach is 90.84, 63.09 and 114.1 mV.
 - decision at 0.25 mV in range B with the SR latch: 1.343, 2.324 and 0.943 ns; 2.324 ns at ss_cold
   is over the 2.2 ns of its own budget (listed in signoff/pending).
@@ -2050,3 +2052,44 @@ points at that corner's supply and temperature with the trim words of 27 C and 1
 tt only. The row is the error at the trim condition, so the bench now prints
 residual_a_mv only at the trim condition and gives the figure at another supply and temperature as
 a note.
+
+35. The drawn comparator 15 in its place in the converter
+=========================================================
+
+Every converter bench runs comparator 15 from its schematic, because the extracted comparator_top
+misses its own trip row (section 18). The drawn cell was put in comparator 15's place on copies of
+the converter and bank decks: comparator_top extracted with capacitance only, as the layout script
+builds it, with the trim words found by successive approximation at 27 C and 1.8 V on each corner's
+own process and passives and then held, the input from 50 ohm a side at 0.9 V, the real clock tree,
+tail_bias, SR latches and synthesized encoder, and 100 ps clock and input edges. No bench of this
+version runs these cases, and they were not rerun for this note. The drawn cell, as it is built,
+fails these rows that the schematic meets:
+
+- DNL at code 14 in range A at every corner, while codes 1 to 13 stay well within the limit. In
+  range B the trim runs out at code 63 with comparator 15's trip point below comparator 14's, so
+  code 14 is missing and the transfer is not monotonic.
+- The residual error in range A at tt and on a mismatch sample, from comparator 15 alone (the
+  trimmed_trip miss); comparators 1 to 14 meet it.
+- The ramp at tt in both ranges, with samples near the top of the range miscoded.
+- Kickback in range A at tt, with Gear and with the trapezoidal rule, where the schematic comparator
+  15 in the same converter meets it.
+- The trim reach of comparator 15 at ss_cold in range A.
+- The top code at ss_cold in range B: comparator 15 never decides within the high phase. Its
+  regeneration nodes split, but both outputs are still high when ck falls, so code 15 never occurs.
+  The schematic cell in the same bench decides within the phase.
+- SNDR at 97 MHz and -0.5 dBFS at ss_cold in range A, both from a static quantizer with the drawn
+  cell's trip points and from the transistor converter.
+
+Cause: the drawn cell's wiring loads its regeneration nodes, outputs and source nodes (the loads of
+section 18). Neither the plates nor the trim bank was sized for that load, so the trim runs out at
+code 63 short of the trip point, the reach shrinks and the decision slows.
+
+The trim step is a separate case. At ss_cold, in range B, the 31 to 32 step of comparator 8,
+resolved finer than the trim bench's 0.25 mV bisection, is over 6 mV, with Gear and with the
+trapezoidal rule alike, and with all fifteen comparators loading the level line as at the top level.
+The bench's 6.00 mV cannot show the miss at its resolution, so signoff passes the row.
+
+Fix: not built. The wiring budget carried by every schematic comparator and a compact drawing within
+it (section 18.1), the plates and the trim derived again with those loads, and a seventh trim bit for
+the step (design review R34). The documents now give these rows as failing with the drawn cell, and
+signoff/pending lists them under extracted_in_converter, decision_time and seventh_trim_bit.

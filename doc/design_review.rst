@@ -186,8 +186,8 @@ findings. A finding whose part is not built yet says so.
      - Range B's largest step was 6.4 mV and its reach +-90 mV against about 105 mV needed.
      - high
      - Trim drivers scaled with their bits and equal plate area in every bank make the steps even.
-       Range B's largest step is 6.0 mV at ss_cold on comparator 8, at the limit, with no
-       seventh bit or rng-switched unit.
+       Range B's largest step at ss_cold on comparator 8 fails 6 mV, with no seventh bit or
+       rng-switched unit.
      - The trim bench over all 64 codes, trim_step and trim_range at every corner.
    * - R23
      - 30 tail gates switched from the level line draw 0.25 pC at each rising edge of ck, and a
@@ -383,3 +383,9 @@ holds them. A finding whose part is not built yet says so.
        yet.
      - The power row: 3.60 mW at tt against 3.44 mW without the charge return (whole run of
        commit 631f46d).
+   * - R36
+     - In comparator 15's place the drawn cell fails DNL, residual, ramp, kickback, reach, SNDR and
+       the top code; the documents called these met.
+     - high
+     - Documents state the failures. Repair: R30.
+     - extracted_in_converter (signoff/pending).

@@ -45,7 +45,7 @@ is signed off, and this version is not.
 | dnl_a (LSB) | 0.10 | 0.194 | 0.163 | at most 0.5 | schematic, linearity bench |
 | dnl_b (LSB) | 0.055 | 0.22 | 0.145 | at most 0.5 | schematic, linearity bench |
 | trim_range (mV) | 90.84 | 63.09 | 114.1 | at least 50 | schematic, trim bench |
-| trim_step (mV) | 5.25 | 6.00 | 5.562 | at most 6 | schematic, trim bench |
+| trim_step (mV) | 5.25 | fails: 6.00 is the bench's figure at 0.25 mV resolution | 5.562 | at most 6 | schematic, trim bench |
 | decision time at 0.25 mV, range B, with the SR latch (ns, own budget) | 1.343 | 2.324 | 0.943 | 2.2 | schematic, trim bench |
 | noise at 85 C (mV rms, estimate from .noise with the level's share) | 0.767 | 0.994 | 0.633 | at most 1.5 | schematic, noise bench |
 | kickback (LSB) | 0.02 | 0.04 | 0.04 | at most 0.1 | schematic, kickback bench |
@@ -80,10 +80,14 @@ trim words on the fifteen comparators alone and starts its own settled level (do
 sections 28 to 30). Open in this version (signoff/pending): the agreement row, whose range-B
 difference comes from the fifteen comparators' common-mode kick on the one shared line, which the
 charge return cancels in range A but not in range B (sections 33 and 33.1); the drawn comparator's
-trimmed trip point, whose wiring the schematic does not carry yet (section 28); the decision time at ss_cold; the time steps of the converter and of the
+trimmed trip point, whose wiring the schematic does not carry yet (section 28); the drawn comparator
+15 in its place in the converter, where the converter fails DNL at code 14 in both ranges, the
+residual error, kickback, the ramp at tt and SNDR at ss_cold, and loses code 15 at ss_cold in range
+B, and where the cell's trim reach at ss_cold fails 50 mV (section 35); the decision time at
+ss_cold; the trim step at ss_cold, which fails 6 mV; the time steps of the converter and of the
 comparators alone, whose trip points lie up to 0.74 and 1.0 mV from a 5 ps reference, so that the
-agreement row reads 4.375 mV at tt under both references (section 29); and the CPU of the whole run, 497 CPU minutes
-against 200 in the run of commit 7d80f82 (sections 32 and 32.1).
+agreement row reads 4.375 mV at tt under both references (section 29); and the CPU of the whole
+run, 497 CPU minutes against 200 in the run of commit 7d80f82 (sections 32 and 32.1).
 
 ## 2. Setting up and running
 
