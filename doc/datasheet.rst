@@ -280,8 +280,8 @@ and the agreement row in section 5 gives how far the two sets of trip points lie
      - 5
      - whole run, power bench
 
-The table holds with comparator 15 run from its schematic. With the drawn comparator 15 in its
-place, the converter fails DNL at code 14 in both ranges at every corner, and code 14 goes missing in
+The table holds with comparator 15 run from its schematic. With the drawn comparator 15 (extracted)
+in its place, the converter fails DNL at code 14 in both ranges at every corner, and code 14 goes missing in
 range B. The residual error, the ramp at tt and the kickback row also fail (section 8).
 
 Over the eight mismatch samples at tt (whole run, linearity bench, schematic) the DNL after trim
@@ -337,7 +337,7 @@ SFDR.
      - whole run, agreement bench, schematic converter against the model
 
 The model takes comparator 15's trip point from its schematic. With the drawn comparator 15's trip
-point, SNDR at ss_cold fails 23.5 dB.
+point (extracted, doc/design_notes.rst section 35), SNDR at ss_cold fails 23.5 dB.
 
 .. figure:: datasheet_spectrum.png
 
@@ -361,8 +361,8 @@ edge n+2 to just after edge n+3, and a host captures it on edge n+3.
      - 3 clock cycles
      - by construction
    * - decision at 0.25 mV, range B, with the SR latch set (ns), tt / ss_cold / ff_hot
-     - 1.343 / 2.324 / 0.943, against a 2.2 ns budget. The drawn comparator 15 does not decide at
-       ss_cold in range B, so code 15 is missing there
+     - 1.343 / 2.324 / 0.943, against a 2.2 ns budget. The drawn comparator 15 (extracted, design
+       notes section 35) does not decide at ss_cold in range B, so code 15 is missing there
      - whole run, trim bench, schematic
    * - encoder worst setup slack, 5 % derate
      - 1.32 ns
@@ -409,7 +409,7 @@ codes.
    run, trim bench, schematic).
 
 The table holds for the schematic comparators. The drawn comparator 15's trim reach at ss_cold fails
-50 mV.
+50 mV (extracted, doc/design_notes.rst section 35).
 
 8. Layout of comparator_top
 ===========================
@@ -457,5 +457,5 @@ gives each item's best figure and reason. In short:
 - the converter's 100 ps time step puts trip points up to 0.74 mV, and the 50 ps step of the
   comparators alone up to 1.0 mV, from a 5 ps reference, so the agreement row reads 4.375 mV at tt
   under both references (section 29);
-- the whole run took 487 CPU minutes against its budget of 200 (section 32), and 497 in the
-  run of commit 7d80f82 (section 32.1).
+- the whole run took 487 CPU minutes against its budget of 200, 497 in the run of commit 7d80f82
+  and 324 in the run of commit 7be2845 (doc/design_notes.rst section 32).

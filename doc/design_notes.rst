@@ -1906,6 +1906,18 @@ figure for every row and corner and took 83.1 minutes of wall time and 497 CPU m
 eight), kickback 560 / 593 / 540 s, model 433 / 523 / 372 s and trim 541 / 577 / 570 s; the planted
 faults took 2716 s (11.7 minutes of wall time).
 
+The whole run on a clean clone of commit 7be2845, which changed documents and pending reasons only
+against commit 7d80f82, printed the same worst figure and the same range for every row, and took
+55.6 minutes of wall time and 324 CPU minutes (321.6 user, 2.5 system), under the 60 minutes and
+over the 200 CPU minutes. Its benches printed, at tt / ss_cold / ff_hot: ramp 1361 / 1429 / 1324 s,
+agreement 1136 / 1485 / 1319 s, linearity 307 / 427 / 387 s and 317 to 366 s a mismatch sample
+(2685 s for the eight), kickback 447 / 477 / 417 s, model 327 / 441 / 353 s and trim 295 / 320 / 327 s;
+the planted faults' benches printed 1847 s (8.0 minutes of wall time). With the same circuits and
+benches, each bench took 5 % (model at ff_hot) to 55 % (linearity at ss_cold) less CPU than in the
+run of commit 7d80f82, and the whole run 35 % less. Why was not examined: the machine's load and
+host are the remaining differences, and neither was recorded for the earlier run. On a 2-core
+machine the 324 CPU minutes alone take at least 162 minutes, over CI's 120, so ci_time stays open.
+
 32.1 Where a converter cycle's CPU goes
 ---------------------------------------
 

@@ -317,7 +317,8 @@ holds them. A finding whose part is not built yet says so.
        alone, each on its own 50 ohm source pair. The whole converter runs the ramp, kickback,
        agreement and power rows.
      - The CPU of the whole run in doc/design_notes.rst, section 32: 487 CPU minutes and 80.8
-       minutes on 8 cores (497 and 83.1 in the run of commit 7d80f82), over the budget of 200
+       minutes on 8 cores (497 and 83.1 in the run of commit 7d80f82, 324 and 55.6 in that of
+       7be2845), over the budget of 200
        (ci_time, listed in signoff/pending).
    * - R28
      - The full scale follows the input common mode by 5.6 % (A) and 4.3 % (B) per 10 mV, so a

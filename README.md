@@ -34,8 +34,9 @@ on a clean clone of commit 631f46d with an empty HOME, which ended SIGNOFF OPEN 
 configurations in 80.8 minutes and 487 CPU minutes on 8 cores. The whole run on a clean clone of
 commit 7d80f82, this version's code (the pause check of driflash/ngspice.py simplified, residual_a
 printed only at the trim condition), printed the same figure for every row and corner of the table,
-and took 83.1 minutes and 497 CPU minutes. Rows not met
-are listed in signoff/pending with their best figures. Only a run whose last line reads SIGNOFF PASS
+and took 83.1 minutes and 497 CPU minutes. The whole run of commit 7be2845, which changed documents
+only, printed the same worst figure and range for every row in 55.6 minutes and 324 CPU minutes.
+Rows not met are listed in signoff/pending with their best figures. Only a run whose last line reads SIGNOFF PASS
 is signed off, and this version is not.
 
 | Row | tt | ss_cold | ff_hot | Limit | Source |
@@ -87,7 +88,7 @@ B, and where the cell's trim reach at ss_cold fails 50 mV (section 35); the deci
 ss_cold; the trim step at ss_cold, which fails 6 mV; the time steps of the converter and of the
 comparators alone, whose trip points lie up to 0.74 and 1.0 mV from a 5 ps reference, so that the
 agreement row reads 4.375 mV at tt under both references (section 29); and the CPU of the whole
-run, 497 CPU minutes against 200 in the run of commit 7d80f82 (sections 32 and 32.1).
+run, 324 CPU minutes against 200 in the run of commit 7be2845 (sections 32 and 32.1).
 
 ## 2. Setting up and running
 
