@@ -281,8 +281,8 @@ and the agreement row in section 5 gives how far the two sets of trip points lie
      - whole run, power bench
 
 The table holds with comparator 15 run from its schematic. With the drawn comparator 15 (extracted)
-in its place, the converter fails DNL at code 14 in both ranges at every corner, and code 14 goes missing in
-range B. The residual error, the ramp at tt and the kickback row also fail (section 8).
+in its place, the converter fails DNL at code 14 in both ranges at every corner, and code 14 goes
+missing in range B. The residual error, the ramp at tt and the kickback row also fail (section 8).
 
 Over the eight mismatch samples at tt (whole run, linearity bench, schematic) the DNL after trim
 was 0.10 to 0.16 LSB in range A and 0.055 to 0.105 LSB in range B, and the residual error 1.875 to

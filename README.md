@@ -35,9 +35,9 @@ configurations in 80.8 minutes and 487 CPU minutes on 8 cores. The whole run on 
 commit 7d80f82, this version's code (the pause check of driflash/ngspice.py simplified, residual_a
 printed only at the trim condition), printed the same figure for every row and corner of the table,
 and took 83.1 minutes and 497 CPU minutes. The whole run of commit 7be2845, which changed documents
-only, printed the same worst figure and range for every row in 55.6 minutes and 324 CPU minutes.
-Rows not met are listed in signoff/pending with their best figures. Only a run whose last line reads SIGNOFF PASS
-is signed off, and this version is not.
+and pending reasons only, printed the same worst figure and range for every row in 55.6 minutes and
+324 CPU minutes. Rows not met are listed in signoff/pending with their best figures. Only a run
+whose last line reads SIGNOFF PASS is signed off, and this version is not.
 
 | Row | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
